@@ -1,0 +1,37 @@
+# ------------------------------------------------------------------------------
+# Makefile  build, tests and benches of the LUNEX channel
+# ------------------------------------------------------------------------------
+SHELL       := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+CONFIG      := signoff/lunex.toml
+VVP         := build/rtl/lunex_calib.vvp
+
+.PHONY: all rtl test pytest signoff channel clean
+
+all: rtl
+
+# calibration logic for d_cosim
+rtl: $(VVP)
+
+$(VVP): rtl/lunex_calib.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $<
+
+# the test command
+test: rtl pytest signoff
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff: rtl
+	signoff run $(CONFIG) | tee build/signoff.log
+	@echo "---- signoff/pending"
+	@cat signoff/pending
+
+# whole-channel bench at typical, with its plot
+channel: rtl
+	signoff sim $(CONFIG) channel --corner tt
+	python3 -m measure.plot_channel build/signoff/lunex/spec/channel/tt/channel.raw doc/channel_tt.png
+
+clean:
+	rm -rf build

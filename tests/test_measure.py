@@ -1,0 +1,171 @@
+# ------------------------------------------------------------------------------
+# test_measure.py  known-answer tests of the measurement code
+# ------------------------------------------------------------------------------
+import pathlib
+
+import numpy as np
+import pytest
+
+from measure import channel, linearity, rawfile, trim
+
+CASES = pathlib.Path(__file__).parent / "cases"
+VDD = 1.2
+
+
+# raw files
+
+def test_reads_ngspice_ascii_raw():
+    data = rawfile.read(CASES / "rc_step.raw")
+    assert set(data) == {"time", "v(a)", "v(b)", "i(v1)"}
+    assert data["v(a)"].max() == pytest.approx(1.0)
+    assert np.all(np.diff(data["time"]) >= 0)
+
+
+def test_missing_raw_fails(tmp_path):
+    with pytest.raises(rawfile.RawFileError):
+        rawfile.read(tmp_path / "absent.raw")
+
+
+@pytest.mark.parametrize("name", ["garbled_number.raw", "truncated.raw", "no_values.raw"])
+def test_garbled_raw_fails(name):
+    with pytest.raises(rawfile.RawFileError):
+        rawfile.read(CASES / name)
+
+
+def test_window_outside_run_fails():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(rawfile.RawFileError):
+        rawfile.value_at(time, time, 2e-6)
+
+
+# linearity
+
+CHARGES = np.array(linearity.ORDER)
+
+
+def test_gain_of_a_straight_line():
+    slope, offset, worst = linearity.fit(CHARGES, 0.075 * CHARGES + 0.002)
+    assert slope == pytest.approx(0.075)
+    assert offset == pytest.approx(0.002)
+    assert abs(worst) < 1e-9
+
+
+def test_halved_gain_is_seen():
+    slope, _, _ = linearity.fit(CHARGES, 0.0375 * CHARGES)
+    assert slope == pytest.approx(0.0375)
+    assert not 0.06375 <= slope <= 0.08625
+
+
+def test_inl_sign_follows_the_bow():
+    bowed = 0.075 * CHARGES + 0.0005 * CHARGES * (4 - CHARGES)
+    _, _, worst = linearity.fit(CHARGES, bowed)
+    assert worst > 0
+    _, _, worst = linearity.fit(CHARGES, 0.075 * CHARGES - 0.0005 * CHARGES * (4 - CHARGES))
+    assert worst < 0
+
+
+def test_worst_deviation_in_both_orders():
+    line = 0.075 * CHARGES
+    small, large = np.zeros_like(line), np.zeros_like(line)
+    small[1], large[3] = 0.001, -0.003
+    first = linearity.fit(CHARGES, line + small + large)[2]
+    small, large = np.zeros_like(line), np.zeros_like(line)
+    small[3], large[1] = 0.001, -0.003
+    second = linearity.fit(CHARGES, line + small + large)[2]
+    assert first < 0 and second < 0
+    assert abs(first) > 0.002 / 0.3 and abs(second) > 0.002 / 0.3
+
+
+def test_too_few_charges_fail():
+    with pytest.raises(ValueError):
+        linearity.fit([1, 2], [0.075, 0.15])
+
+
+# synthetic channel run
+
+def pulse(time, start, amplitude):
+    shifted = np.clip(time - start, 0, None)
+    shape = (shifted / 0.5e-6) ** 3 * np.exp(3 * (1 - shifted / 0.5e-6))
+    return amplitude * shape
+
+
+def synthetic_channel(gain=0.075, cal_at=16e-6, code=0b10110, flags=True):
+    time = np.linspace(0, 45e-6, 9001)
+    base = 0.150
+    vsh = np.full_like(time, base)
+    held = np.full_like(time, base)
+    flag = np.zeros_like(time)
+    for charge, start, read, end in channel.CHARGES:
+        shape = pulse(time, start, gain * charge / 0.99)
+        vsh += shape
+        inside = (time >= start) & (time < end)
+        held[inside] = base + np.maximum.accumulate(shape[inside]) * 0.99
+        if flags and charge > channel.VTH_ABOVE_BASELINE_FC:
+            flag[(time > start + 0.3e-6) & (time < start + 0.8e-6)] = VDD
+    done = np.where(time > cal_at, VDD, 0.0)
+    data = {"time": time, "v(vdd)": np.minimum(time / 1e-6, 1) * VDD, "i(vdd)": np.full_like(time, -200e-6),
+            "v(xdut.vsh)": vsh, "v(held)": held, "v(flag)": flag, "v(cal_done)": done}
+    for bit in range(5):
+        data[f"v(trim{bit})"] = np.full_like(time, VDD * ((code >> bit) & 1))
+    return data
+
+
+def test_good_channel_has_no_errors():
+    figures, failed = channel.evaluate(synthetic_channel())
+    assert failed == []
+    assert figures["errors"] == 0
+    assert figures["cal_cycles"] == pytest.approx((16e-6 - 0.9e-6) / 100e-9, abs=0.1)
+    assert figures["power_mw"] == pytest.approx(0.24)
+
+
+def test_halved_channel_gain_fails():
+    figures, _ = channel.evaluate(synthetic_channel(gain=0.0375))
+    assert figures["errors"] >= 4
+
+
+def test_missing_flags_fail():
+    figures, failed = channel.evaluate(synthetic_channel(flags=False))
+    assert figures["errors"] == 4
+    assert all("flags" in line for line in failed)
+
+
+def test_end_code_fails():
+    for code in (0, 31):
+        _, failed = channel.evaluate(synthetic_channel(code=code))
+        assert any("end code" in line for line in failed)
+
+
+def test_calibration_never_done_fails():
+    figures, failed = channel.evaluate(synthetic_channel(cal_at=1.0))
+    assert figures["cal_cycles"] > 300
+    assert failed
+
+
+# synthetic trim run
+
+def synthetic_trim(offset_before, offset_after):
+    time = np.linspace(0, 33.5e-6, 6701)
+    vsh = np.full_like(time, 0.150)
+    ramp_a = (time >= 5e-6) & (time <= 11e-6)
+    vsh[ramp_a] += -0.020 + (time[ramp_a] - 5e-6) / 6e-6 * 0.100
+    ramp_b = (time >= 27e-6) & (time <= 33e-6)
+    vsh[ramp_b] += 0.015 + (time[ramp_b] - 27e-6) / 6e-6 * 0.030
+    trip = 0.150 + 0.030 + np.where(time < 20e-6, offset_before, offset_after)
+    comp = np.where(vsh > trip, VDD, 0.0)
+    data = {"time": time, "v(vdd)": np.full_like(time, VDD), "v(vsh)": vsh, "v(comp)": comp,
+            "v(cal_done)": np.where(time > 26e-6, VDD, 0.0)}
+    for bit in range(5):
+        data[f"v(trim{bit})"] = np.zeros_like(time)
+    return data
+
+
+@pytest.mark.parametrize("before, after", [(0.012, -0.0008), (-0.009, 0.0015)])
+def test_threshold_errors_keep_their_sign(before, after):
+    data = synthetic_trim(before, after)
+    assert trim.threshold_error(data, trim.UNTRIMMED) == pytest.approx(before, abs=2e-4)
+    assert trim.threshold_error(data, trim.TRIMMED) == pytest.approx(after, abs=2e-4)
+
+
+def test_trip_outside_the_ramp_fails():
+    with pytest.raises(rawfile.RawFileError):
+        trim.threshold_error(synthetic_trim(0.0, 0.020), trim.TRIMMED)
