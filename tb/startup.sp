@@ -40,6 +40,7 @@ meas tran t90 when v(vdd)=1.08 rise=1
 meas tran tsettle when error=0.01 cross=last
 meas tran tok when v(bias_ok)=0.6 rise=1
 let fast_us = (tsettle - t90) * 1e6
+set fast_text = "$&fast_us"
 if tok < tsettle
   set late = 1
 end
@@ -60,6 +61,8 @@ if tok < tsettle
 end
 
 * bias_ok rising before the current settles is a failure, printed as 999.
+* The fast-ramp figure is carried as text, because reset drops its vectors.
+let fast_us = $fast_text
 let start_us = fast_us
 if slow_us > fast_us
   let start_us = slow_us
