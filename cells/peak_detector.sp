@@ -8,19 +8,19 @@ XMta    tail    vbp     vdd     vdd     sg13_lv_pmos  w=16u   l=2u  ng=4   ; fou
 
 * tracking amplifier input pair
 XM1     left    vsh     tail    tail    sg13_lv_pmos  w=10u   l=1u  ng=2   ; weak inversion, low Vsg for 0.5 V input at ss
-XM2     right   hold    tail    tail    sg13_lv_pmos  w=10u   l=1u  ng=2   ; copy of XM1
+XM2     first   hold    tail    tail    sg13_lv_pmos  w=10u   l=1u  ng=2   ; copy of XM1
 
-* current mirrors
+* tracking amplifier mirror
 XM3     left    left    vss     vss     sg13_lv_nmos  w=2u    l=2u  ng=1   ; long L for mirror matching
-XM4     right   right   vss     vss     sg13_lv_nmos  w=2u    l=2u  ng=1   ; copy of XM3
-XM5     fold    left    vss     vss     sg13_lv_nmos  w=2u    l=2u  ng=1   ; 1:1 copy of XM3
-XM6     gate    right   vss     vss     sg13_lv_nmos  w=2u    l=2u  ng=1   ; 1:1 copy of XM4
-XM7     fold    fold    vdd     vdd     sg13_lv_pmos  w=8u    l=2u  ng=2   ; 2 uA diode, long L for output resistance
-XM8     gate    fold    vdd     vdd     sg13_lv_pmos  w=8u    l=2u  ng=2   ; copy of XM7, pulls the tracker gate to vdd
+XM4     first   left    vss     vss     sg13_lv_nmos  w=2u    l=2u  ng=1   ; copy of XM3
+
+* tracking amplifier second stage
+XM5     gate    first   vss     vss     sg13_lv_nmos  w=4u    l=2u  ng=2   ; twice XM3 at twice the current, no systematic offset
+XM6     gate    vbp     vdd     vdd     sg13_lv_pmos  w=16u   l=2u  ng=4   ; four vbp units, pulls the tracker gate to vdd
 
 * loop compensation
 XRz     gate    zero    vss     rppd    w=0.5u  l=470u  b=0                ; 240 kohm, mid-band gain for 10 nA tracking
-XCc     zero    vdd     cap_cmim        w=32u   l=32u                      ; 1.5 pF, zero below the 10 nA crossover
+XCc     zero    first   cap_cmim        w=32u   l=32u                      ; 1.5 pF Miller, zero below the 10 nA crossover
 
 * tracker
 XRs     vdd     source  vss     rppd    w=0.5u  l=196u  b=0                ; 100 kohm degeneration caps gm at high current
@@ -41,11 +41,11 @@ XCe     clear   vss     cap_cmim        w=5u    l=5u                       ; 37 
 * instead of landing on Ch.
 
 * reset switch
-XMr     hold    clear   link    vss     sg13_lv_nmos  w=0.5u  l=2u  ng=1   ; long L, off at Vgs = -vsh for low leakage
-XRr     link    vsh     vss     rppd    w=0.5u  l=137u  b=0                ; 70 kohm, limits the kick into vsh to 3 uA
+XMr     link    clear   vsh     vss     sg13_lv_nmos  w=0.5u  l=2u  ng=1   ; long L, off at Vgs = -vsh for low leakage
+XRr     hold    link    vss     rppd    w=0.5u  l=137u  b=0                ; 70 kohm, limits the kick into vsh to 3 uA
 
 * tracker off in reset
-XMoff   gate    reset_b vdd     vdd     sg13_lv_pmos  w=0.5u  l=0.5u ng=1  ; overrides the 4 uA amplifier output
+XMoff   first   clear   vss     vss     sg13_lv_nmos  w=0.5u  l=0.5u ng=1  ; overrides the 2 uA first stage output
 
 * buffer tail
 XMba    btail   vbp     vdd     vdd     sg13_lv_pmos  w=16u   l=2u  ng=4   ; four vbp units, 4 uA
