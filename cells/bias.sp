@@ -94,7 +94,18 @@ XMrp8    rp7      vrgate   rp8      vss  sg13_lv_nmos  w=0.15u l=10u  ng=1   ; p
 XMrp9    rp8      vrgate   rp9      vss  sg13_lv_nmos  w=0.15u l=10u  ng=1   ; pseudo-resistor unit
 XMrp10   rp9      vrgate   vcm      vss  sg13_lv_nmos  w=0.15u l=10u  ng=1   ; pseudo-resistor unit
 XCfilt   vcm      vss                cap_cmim       w=103u  l=103u         ; 16 pF sets the noise floor
-XMbyp    vcmraw   byp      vcm      vss  sg13_lv_nmos  w=1u    l=0.13u ng=1  ; small, for low charge injection
+XMbyp    vpre     byp      vcm      vss  sg13_lv_nmos  w=1u    l=0.13u ng=1  ; small, for low charge injection
+
+* vcm precharge
+* The string alone charged the 16 pF through about 130 kohm and left vcm 25 mV
+* short when the bypass opened, so a follower drives the filter until bias_ok.
+* Its tail is switched off with the bypass.
+XMqt     qtail    vbp      qsw      vdd  sg13_lv_pmos  w=32u   l=2u   ng=8   ; eight vbp units, 8 uA slews 19 pF in under 1 us
+XMqs     qsw      bias_ok  vdd      vdd  sg13_lv_pmos  w=2u    l=0.13u ng=1  ; tail switch, off after bias_ok
+XMq1     qd       vcmraw   qtail    vdd  sg13_lv_pmos  w=8u    l=1u   ng=2   ; string input, gate only
+XMq2     vpre     vcm      qtail    vdd  sg13_lv_pmos  w=8u    l=1u   ng=2   ; feedback from the filter node
+XMq3     qd       qd       vss      vss  sg13_lv_nmos  w=2u    l=2u   ng=1   ; mirror load
+XMq4     vpre     qd       vss      vss  sg13_lv_nmos  w=2u    l=2u   ng=1   ; mirror output
 
 * sink reference
 * The sink sources sit at 0.08 V and a follower drives the gates, so the gates
@@ -152,11 +163,13 @@ XMvp     vdetect  vout_ref vdd      vdd  sg13_lv_pmos  w=4u    l=2u   ng=1   ; u
 XMvn     vdetect  ncore    vss      vss  sg13_lv_nmos  w=2.5u  l=2u   ng=2   ; 2.5 uA puts the threshold near 1.0 V
 
 * release delay
+* The delay outlasts the settling of the core and of the reference string, so
+* the vcm filter bypass opens only after vcm has settled.
 XGok     okb      detect   vdetect  vdd  vss  sg13g2_nand2_1
-XMdc     dlysrc   pcore    vdd      vdd  sg13_lv_pmos  w=2u    l=8u   ng=1   ; about 120 nA
+XMdc     dlysrc   pcore    vdd      vdd  sg13_lv_pmos  w=0.5u  l=8u   ng=1   ; about 30 nA
 XMds     delay    okb      dlysrc   vdd  sg13_lv_pmos  w=0.5u  l=0.5u ng=1   ; charge switch
 XMdd     delay    okb      vss      vss  sg13_lv_nmos  w=0.5u  l=0.5u ng=1   ; fast reset
-XCdly    delay    vss                cap_cmim       w=16u   l=16u          ; 0.4 pF for a few us
+XCdly    delay    vss                cap_cmim       w=16u   l=16u          ; 0.4 pF, about 8 us to the inverter threshold
 XGd1     byp      delay    vdd      vss  sg13g2_inv_1
 XGd2     bias_ok  byp      vdd      vss  sg13g2_inv_1
 
