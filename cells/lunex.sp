@@ -11,7 +11,7 @@ Xbias   vdd vss vcm vcmb vout_ref ir iz vbn vbp bias_ok  bias
 
 * front end
 Xcsa    vdd vss in csa_out iz vcm vout_ref ir vbn vbp    csa
-Xshaper vdd vss iz vsh vcm vcmb vbl vbn vbp              shaper
+Xshaper vdd vss iz vsh vcmb vbl vbn vbp                  shaper
 
 * discriminator and peak detector
 Xdisc   vdd vss vsh vth vbl cal_a trim4_a trim3_a trim2_a trim1_a trim0_a comp vbn vbp

@@ -32,7 +32,7 @@ Ccz     iz       0        500f
 
 * blocks
 Xbias   vdd 0 vcm vcmb vout_ref ir iz vbn vbp bias_ok  bias
-Xshaper vdd 0 iz vsh vcm vcmb vbl vbn vbp              shaper
+Xshaper vdd 0 iz vsh vcmb vbl vbn vbp                  shaper
 Xdisc   vdd 0 vsh vth vbl cal trim4 trim3 trim2 trim1 trim0 comp vbn vbp  discriminator
 Xcalib  vdd 0 clk enable bias_ok comp trim4 trim3 trim2 trim1 trim0 cal cal_done flag  calib
 
