@@ -11,8 +11,11 @@ Ileak   sensor     vss        100p
 
 * leakage shot noise
 * An ideal current source is silent in .noise, so 2qI is added as the thermal
-* noise of 2kT/(qI) held at 27 C, coupled through a blocking capacitor.
-Rshot   sensor     shot       517.4meg  temp=27
-Cshot   shot       vss        1u
+* noise current of 2kT/(qI) held at 27 C. The resistor sits across a zero-volt
+* source and its current is copied into sensor, so it carries no DC and needs
+* no blocking capacitor that a transient would have to charge.
+Rshot   vss        shot       517.4meg  temp=27
+Vshot   shot       vss        0
+Fshot   sensor     vss        Vshot     1
 
 .ends detector
