@@ -5,17 +5,19 @@
 
 * beta multiplier core
 * The NMOS pair is cascoded because drain-induced threshold shift of XMcn2
-* alone moved the current by 50 %/V.
+* alone moved the current by 50 %/V. The PMOS mirrors on pcore are 4 um long.
+* At 8 um their gate capacitance, about 12 pF, left the core settling from its
+* start-up overshoot with a 1.2 us time constant.
 XMcn1    ncore    ncore    vss      vss  sg13_lv_nmos  w=1u    l=2u   ng=1   ; unit density at 1 uA
 XMcn2    ndeg     ncore    rcore    vss  sg13_lv_nmos  w=8u    l=2u   ng=8   ; ratio 8 sets the resistor drop
 XRcore   rcore    vss      vss           rppd          w=1u    l=395u  b=0    ; sets 1 uA
 XMck1    ntop     vcasn    ncore    vss  sg13_lv_nmos  w=2u    l=1u   ng=1   ; cascode
 XMck2    pcore    vcasn    ndeg     vss  sg13_lv_nmos  w=2u    l=1u   ng=1   ; copy of XMck1
-XMcp1    ntop     pcore    vdd      vdd  sg13_lv_pmos  w=16u   l=8u   ng=4   ; unit density, long for low output conductance
-XMcp2    pcore    pcore    vdd      vdd  sg13_lv_pmos  w=16u   l=8u   ng=4   ; copy of XMcp1
+XMcp1    ntop     pcore    vdd      vdd  sg13_lv_pmos  w=8u    l=4u   ng=4   ; unit density, 4 um for a fast core
+XMcp2    pcore    pcore    vdd      vdd  sg13_lv_pmos  w=8u    l=4u   ng=4   ; copy of XMcp1
 
 * cascode bias
-XMcb     vcasn    pcore    vdd      vdd  sg13_lv_pmos  w=4u    l=8u   ng=1   ; 250 nA
+XMcb     vcasn    pcore    vdd      vdd  sg13_lv_pmos  w=2u    l=4u   ng=1   ; 250 nA
 XMcd1    vcasn    vcasn    ncb      vss  sg13_lv_nmos  w=0.25u l=2u   ng=1   ; unit density
 XMcd2    ncb      ncb      vss      vss  sg13_lv_nmos  w=0.25u l=2u   ng=1   ; unit density
 
@@ -32,49 +34,23 @@ XMsp5    sp4      vss      vdd      vdd  sg13_lv_pmos  w=0.15u l=20u  ng=1   ; w
 XCsu     vdd      kick               cap_cmim       w=5u    l=5u           ; holds kick high on a fast ramp
 
 * unit gate voltages
-XMon     vbn      pcore    vdd      vdd  sg13_lv_pmos  w=16u   l=8u   ng=4   ; copy of XMcp1 into the vbn diode
+XMon     vbn      pcore    vdd      vdd  sg13_lv_pmos  w=8u    l=4u   ng=4   ; copy of XMcp1 into the vbn diode
 XMnd     vbn      vbn      vss      vss  sg13_lv_nmos  w=1u    l=2u   ng=1   ; unit sink diode
 XMop     vbp      ncore    vss      vss  sg13_lv_nmos  w=1u    l=2u   ng=1   ; 1 uA out of the vbp diode
 XMpd     vbp      vbp      vdd      vdd  sg13_lv_pmos  w=4u    l=2u   ng=1   ; unit source diode
 
 * reference string
-XMstr    vout_ref pcore    vdd      vdd  sg13_lv_pmos  w=48u   l=8u   ng=12  ; three copies of XMcp1, 3 uA
+XMstr    vout_ref pcore    vdd      vdd  sg13_lv_pmos  w=24u   l=4u   ng=12  ; three copies of XMcp1, 3 uA
 XRstr1   vout_ref vcmraw   vss           rppd          w=1u    l=288u  b=0    ; 0.55 V to 0.35 V
 XRstr2   vcmraw   vsink    vss           rppd          w=1u    l=390u  b=0    ; 0.35 V to 0.08 V
 XRstr3   vsink    vss      vss           rppd          w=1u    l=115u  b=0    ; 0.08 V sink source level
 
-* nanoamp divider
-* A diode of 40 long PMOS units against stacks of the same unit gives exact
-* ratios without relying on matching of unlike devices.
-XMna     pdiv     ncore    vss      vss  sg13_lv_nmos  w=1u    l=2u   ng=1   ; 1 uA into the divider
-XMpdiv   pdiv     pdiv     vdd      vdd  sg13_lv_pmos  w=6u    l=10u  ng=40  ; 40 units at 25 nA
-
-* 1 nA for the sink reference, 1/1000 of the core
-XMDiv1   div1     pdiv     vdd      vdd  sg13_lv_pmos  w=0.15u l=10u  ng=1   ; stack unit
-XMDiv2   div2     pdiv     div1     vdd  sg13_lv_pmos  w=0.15u l=10u  ng=1   ; stack unit
-XMDiv3   div3     pdiv     div2     vdd  sg13_lv_pmos  w=0.15u l=10u  ng=1   ; stack unit
-XMDiv4   div4     pdiv     div3     vdd  sg13_lv_pmos  w=0.15u l=10u  ng=1   ; stack unit
-XMDiv5   div5     pdiv     div4     vdd  sg13_lv_pmos  w=0.15u l=10u  ng=1   ; stack unit
-XMDiv6   div6     pdiv     div5     vdd  sg13_lv_pmos  w=0.15u l=10u  ng=1   ; stack unit
-XMDiv7   div7     pdiv     div6     vdd  sg13_lv_pmos  w=0.15u l=10u  ng=1   ; stack unit
-XMDiv8   div8     pdiv     div7     vdd  sg13_lv_pmos  w=0.15u l=10u  ng=1   ; stack unit
-XMDiv9   div9     pdiv     div8     vdd  sg13_lv_pmos  w=0.15u l=10u  ng=1   ; stack unit
-XMDiv10  div10    pdiv     div9     vdd  sg13_lv_pmos  w=0.15u l=10u  ng=1   ; stack unit
-XMDiv11  div11    pdiv     div10    vdd  sg13_lv_pmos  w=0.15u l=10u  ng=1   ; stack unit
-XMDiv12  div12    pdiv     div11    vdd  sg13_lv_pmos  w=0.15u l=10u  ng=1   ; stack unit
-XMDiv13  div13    pdiv     div12    vdd  sg13_lv_pmos  w=0.15u l=10u  ng=1   ; stack unit
-XMDiv14  div14    pdiv     div13    vdd  sg13_lv_pmos  w=0.15u l=10u  ng=1   ; stack unit
-XMDiv15  div15    pdiv     div14    vdd  sg13_lv_pmos  w=0.15u l=10u  ng=1   ; stack unit
-XMDiv16  div16    pdiv     div15    vdd  sg13_lv_pmos  w=0.15u l=10u  ng=1   ; stack unit
-XMDiv17  div17    pdiv     div16    vdd  sg13_lv_pmos  w=0.15u l=10u  ng=1   ; stack unit
-XMDiv18  div18    pdiv     div17    vdd  sg13_lv_pmos  w=0.15u l=10u  ng=1   ; stack unit
-XMDiv19  div19    pdiv     div18    vdd  sg13_lv_pmos  w=0.15u l=10u  ng=1   ; stack unit
-XMDiv20  div20    pdiv     div19    vdd  sg13_lv_pmos  w=0.15u l=10u  ng=1   ; stack unit
-XMDiv21  div21    pdiv     div20    vdd  sg13_lv_pmos  w=0.15u l=10u  ng=1   ; stack unit
-XMDiv22  div22    pdiv     div21    vdd  sg13_lv_pmos  w=0.15u l=10u  ng=1   ; stack unit
-XMDiv23  div23    pdiv     div22    vdd  sg13_lv_pmos  w=0.15u l=10u  ng=1   ; stack unit
-XMDiv24  div24    pdiv     div23    vdd  sg13_lv_pmos  w=0.15u l=10u  ng=1   ; stack unit
-XMDiv25  nref     pdiv     div24    vdd  sg13_lv_pmos  w=0.15u l=10u  ng=1   ; 1 nA out
+* pseudo-resistor bias
+XMna1    pdiv     ncore    na1      vss  sg13_lv_nmos  w=1u    l=2u   ng=1   ; stack of four units, 0.25 uA
+XMna2    na1      ncore    na2      vss  sg13_lv_nmos  w=1u    l=2u   ng=1   ; stack unit
+XMna3    na2      ncore    na3      vss  sg13_lv_nmos  w=1u    l=2u   ng=1   ; stack unit
+XMna4    na3      ncore    vss      vss  sg13_lv_nmos  w=1u    l=2u   ng=1   ; stack unit
+XMpdiv   pdiv     pdiv     vdd      vdd  sg13_lv_pmos  w=1.5u  l=10u  ng=10  ; 10 units at 25 nA
 
 * vcm filter
 * The pseudo-resistor is ten replicas of a diode at 25 nA in series, about
@@ -94,65 +70,71 @@ XMrp8    rp7      vrgate   rp8      vss  sg13_lv_nmos  w=0.15u l=10u  ng=1   ; p
 XMrp9    rp8      vrgate   rp9      vss  sg13_lv_nmos  w=0.15u l=10u  ng=1   ; pseudo-resistor unit
 XMrp10   rp9      vrgate   vcm      vss  sg13_lv_nmos  w=0.15u l=10u  ng=1   ; pseudo-resistor unit
 XCfilt   vcm      vss                cap_cmim       w=103u  l=103u         ; 16 pF sets the noise floor
-XMbyp    vpre     byp      vcm      vss  sg13_lv_nmos  w=1u    l=0.13u ng=1  ; small, for low charge injection
+XMbyp    vpre     byp      vcm      vss  sg13_lv_nmos  w=1u    l=0.13u ng=1   ; small, for low charge injection
 
 * vcm precharge
 * The string alone charged the 16 pF through about 130 kohm and left vcm 25 mV
 * short when the bypass opened, so a follower drives the filter until bias_ok.
-* Its tail is switched off with the bypass.
-XMqt     qtail    vbp      qsw      vdd  sg13_lv_pmos  w=32u   l=2u   ng=8   ; eight vbp units, 8 uA slews 19 pF in under 1 us
-XMqs     qsw      bias_ok  vdd      vdd  sg13_lv_pmos  w=2u    l=0.13u ng=1  ; tail switch, off after bias_ok
+* The follower stays on after the release, with its feedback from its own
+* output, so nothing switches at bias_ok and the open bypass sees no voltage.
+* Switching its tail off there kicked vbp and the string and upset the sinks
+* for 0.5 us.
+XMqt     qtail    vbp      vdd      vdd  sg13_lv_pmos  w=16u   l=2u   ng=4   ; four vbp units, 4 uA slews 19 pF in about 1.7 us
 XMq1     qd       vcmraw   qtail    vdd  sg13_lv_pmos  w=8u    l=1u   ng=2   ; string input, gate only
-XMq2     vpre     vcm      qtail    vdd  sg13_lv_pmos  w=8u    l=1u   ng=2   ; feedback from the filter node
+XMq2     vpre     vpre     qtail    vdd  sg13_lv_pmos  w=8u    l=1u   ng=2   ; unity-gain feedback
 XMq3     qd       qd       vss      vss  sg13_lv_nmos  w=2u    l=2u   ng=1   ; mirror load
 XMq4     vpre     qd       vss      vss  sg13_lv_nmos  w=2u    l=2u   ng=1   ; mirror output
 
+* sink reference current
+* The Vgs of a unit NMOS across an rppd resistor rises at ss_cold and falls at
+* ff_hot, against the PTAT core current. With about a fifth of the reference
+* taken from the core, Ir stays within 3 % over the corners, where the core
+* alone spread it from 75 to 143 pA.
+XMvb     vtdrain  pcore    vdd      vdd  sg13_lv_pmos  w=2u    l=4u   ng=1   ; 250 nA
+XMvt     vtdrain  vtsrc    vss      vss  sg13_lv_nmos  w=1u    l=2u   ng=1   ; unit NMOS, its Vgs is the reference
+XMvf     vtout    vtdrain  vtsrc    vss  sg13_lv_nmos  w=4u    l=1u   ng=2   ; follower onto the resistor
+XRvt     vtsrc    vss      vss           rppd          w=0.5u  l=550u  b=0    ; Vgs / R, 0.8 uA
+XCvt     vtdrain  vss                cap_cmim       w=8u    l=8u           ; loop compensation
+XMvx1    vtout    ncore    vx1      vss  sg13_lv_nmos  w=1u    l=2u   ng=1   ; core share, 0.2 uA
+XMvx2    vx1      ncore    vx2      vss  sg13_lv_nmos  w=1u    l=2u   ng=1   ; stack unit
+XMvx3    vx2      ncore    vx3      vss  sg13_lv_nmos  w=1u    l=2u   ng=1   ; stack unit
+XMvx4    vx3      ncore    vx4      vss  sg13_lv_nmos  w=1u    l=2u   ng=1   ; stack unit
+XMvx5    vx4      ncore    vss      vss  sg13_lv_nmos  w=1u    l=2u   ng=1   ; stack unit
+XMvd     vtout    vtout    vdd      vdd  sg13_lv_pmos  w=20u   l=4u   ng=20  ; 20 units at 50 nA
+XMvs1    vs1      vtout    vdd      vdd  sg13_lv_pmos  w=1u    l=4u   ng=1   ; stack unit
+XMvs2    vs2      vtout    vs1      vdd  sg13_lv_pmos  w=1u    l=4u   ng=1   ; stack unit
+XMvs3    vs3      vtout    vs2      vdd  sg13_lv_pmos  w=1u    l=4u   ng=1   ; stack unit
+XMvs4    vs4      vtout    vs3      vdd  sg13_lv_pmos  w=1u    l=4u   ng=1   ; stack unit
+XMvs5    nref     vtout    vs4      vdd  sg13_lv_pmos  w=1u    l=4u   ng=1   ; 10 nA out
+
 * sink reference
-* The sink sources sit at 0.08 V and a follower drives the gates, so the gates
-* can go below the sources where the leakage at zero bias exceeds 100 pA.
-XMref    nref     vgsink   vsink    vss  sg13_lv_nmos  w=1.5u  l=40u  ng=10  ; 10 sink units at 1 nA
-XMfol    vdd      nref     vgsink   vss  sg13_lv_nmos  w=0.5u  l=1u   ng=1   ; gate follower
-XMfols   vgsink   ncore    vss      vss  sg13_lv_nmos  w=0.15u l=2u   ng=1   ; follower bias
-XCref    nref     vss                cap_cmim       w=8u    l=8u           ; loop compensation
+* The reference runs at 10 nA into 100 sink units, so nref slews and settles
+* within about 3 us. The follower's Vgs keeps XMref saturated at ff_hot, where
+* the gates sit 70 mV below the sources.
+XMref    nref     vgsink   vsink    vss  sg13_lv_nmos  w=15u   l=10u  ng=100 ; 100 sink units at 100 pA
+XMfol    vdd      nref     vgsink   vss  sg13_lv_nmos  w=0.15u l=2u   ng=1   ; gate follower, its Vgs keeps XMref saturated
+XMfols   vgsink   ncore    vss      vss  sg13_lv_nmos  w=1u    l=4u   ng=1   ; follower bias, 0.5 uA
+XCref    nref     vss                cap_cmim       w=4u    l=4u           ; loop compensation
 
 * sinks
-XMir     ir       vgsink   vsink    vss  sg13_lv_nmos  w=0.15u l=40u  ng=1   ; sink unit, 100 pA
-XMi1     i20      vgsink   vsink    vss  sg13_lv_nmos  w=0.15u l=40u  ng=1   ; copy of XMir
-XMi2     i20      vgsink   vsink    vss  sg13_lv_nmos  w=0.15u l=40u  ng=1   ; copy of XMir
-XMi3     i20      vgsink   vsink    vss  sg13_lv_nmos  w=0.15u l=40u  ng=1   ; copy of XMir
-XMi4     i20      vgsink   vsink    vss  sg13_lv_nmos  w=0.15u l=40u  ng=1   ; copy of XMir
-XMi5     i20      vgsink   vsink    vss  sg13_lv_nmos  w=0.15u l=40u  ng=1   ; copy of XMir
-XMi6     i20      vgsink   vsink    vss  sg13_lv_nmos  w=0.15u l=40u  ng=1   ; copy of XMir
-XMi7     i20      vgsink   vsink    vss  sg13_lv_nmos  w=0.15u l=40u  ng=1   ; copy of XMir
-XMi8     i20      vgsink   vsink    vss  sg13_lv_nmos  w=0.15u l=40u  ng=1   ; copy of XMir
-XMi9     i20      vgsink   vsink    vss  sg13_lv_nmos  w=0.15u l=40u  ng=1   ; copy of XMir
-XMi10    i20      vgsink   vsink    vss  sg13_lv_nmos  w=0.15u l=40u  ng=1   ; copy of XMir
-XMi11    i20      vgsink   vsink    vss  sg13_lv_nmos  w=0.15u l=40u  ng=1   ; copy of XMir
-XMi12    i20      vgsink   vsink    vss  sg13_lv_nmos  w=0.15u l=40u  ng=1   ; copy of XMir
-XMi13    i20      vgsink   vsink    vss  sg13_lv_nmos  w=0.15u l=40u  ng=1   ; copy of XMir
-XMi14    i20      vgsink   vsink    vss  sg13_lv_nmos  w=0.15u l=40u  ng=1   ; copy of XMir
-XMi15    i20      vgsink   vsink    vss  sg13_lv_nmos  w=0.15u l=40u  ng=1   ; copy of XMir
-XMi16    i20      vgsink   vsink    vss  sg13_lv_nmos  w=0.15u l=40u  ng=1   ; copy of XMir
-XMi17    i20      vgsink   vsink    vss  sg13_lv_nmos  w=0.15u l=40u  ng=1   ; copy of XMir
-XMi18    i20      vgsink   vsink    vss  sg13_lv_nmos  w=0.15u l=40u  ng=1   ; copy of XMir
-XMi19    i20      vgsink   vsink    vss  sg13_lv_nmos  w=0.15u l=40u  ng=1   ; copy of XMir
-XMi20    i20      vgsink   vsink    vss  sg13_lv_nmos  w=0.15u l=40u  ng=1   ; copy of XMir
+XMir     ir       vgsink   vsink    vss  sg13_lv_nmos  w=0.15u l=10u  ng=1   ; sink unit, 100 pA
+XMi20    i20      vgsink   vsink    vss  sg13_lv_nmos  w=3u    l=10u  ng=20  ; 20 sink units
 
 * vcmb buffer
-XMbt     btail    pcore    vdd      vdd  sg13_lv_pmos  w=16u   l=8u   ng=4   ; 1 uA tail
+XMbt     btail    pcore    vdd      vdd  sg13_lv_pmos  w=8u    l=4u   ng=4   ; 1 uA tail
 XMb1     bd1      vcmb     btail    vdd  sg13_lv_pmos  w=4u    l=2u   ng=1   ; feedback input
 XMb2     bo1      vcm      btail    vdd  sg13_lv_pmos  w=4u    l=2u   ng=1   ; vcm input
 XMbl1    bd1      bd1      vss      vss  sg13_lv_nmos  w=1u    l=2u   ng=1   ; mirror load
 XMbl2    bo1      bd1      vss      vss  sg13_lv_nmos  w=1u    l=2u   ng=1   ; mirror load
 XMbo     vcmb     bo1      vss      vss  sg13_lv_nmos  w=2u    l=1u   ng=2   ; 2 uA at the mirror level
-XMbp     vcmb     pcore    vdd      vdd  sg13_lv_pmos  w=32u   l=8u   ng=8   ; 2 uA source
+XMbp     vcmb     pcore    vdd      vdd  sg13_lv_pmos  w=16u   l=4u   ng=8   ; 2 uA source
 XCbm     bo1      bm                 cap_cmim       w=18u   l=18u          ; Miller compensation
 XRbm     bm       vcmb     vss           rppd          w=1u    l=40u  b=0    ; zero nulling
 
 * current detector
 * The detector repeats the core with its resistor scaled by 1/0.7, so its
 * sink balances the core copy at 70 % of the nominal current.
-XMdp     detect   pcore    vdd      vdd  sg13_lv_pmos  w=16u   l=8u   ng=4   ; core copy
+XMdp     detect   pcore    vdd      vdd  sg13_lv_pmos  w=8u    l=4u   ng=4   ; core copy
 XMdn     detect   ncore    rdet     vss  sg13_lv_nmos  w=8u    l=2u   ng=8   ; same ratio as XMcn2
 XRdet    rdet     vss      vss           rppd          w=1u    l=600u  b=0    ; core resistor / 0.7
 
@@ -163,13 +145,14 @@ XMvp     vdetect  vout_ref vdd      vdd  sg13_lv_pmos  w=4u    l=2u   ng=1   ; u
 XMvn     vdetect  ncore    vss      vss  sg13_lv_nmos  w=2.5u  l=2u   ng=2   ; 2.5 uA puts the threshold near 1.0 V
 
 * release delay
-* The delay outlasts the settling of the core and of the reference string, so
-* the vcm filter bypass opens only after vcm has settled.
+* The delay outlasts the settling of every output, so the vcm filter bypass
+* opens only after vcm has settled. Its current is a unit of the sink reference
+* divider, which moves little across the corners.
 XGok     okb      detect   vdetect  vdd  vss  sg13g2_nand2_1
-XMdc     dlysrc   pcore    vdd      vdd  sg13_lv_pmos  w=0.5u  l=8u   ng=1   ; about 30 nA
+XMdc     dlysrc   vtout    vdd      vdd  sg13_lv_pmos  w=1u    l=4u   ng=1   ; one divider unit, 50 nA
 XMds     delay    okb      dlysrc   vdd  sg13_lv_pmos  w=0.5u  l=0.5u ng=1   ; charge switch
 XMdd     delay    okb      vss      vss  sg13_lv_nmos  w=0.5u  l=0.5u ng=1   ; fast reset
-XCdly    delay    vss                cap_cmim       w=16u   l=16u          ; 0.4 pF, about 8 us to the inverter threshold
+XCdly    delay    vss                cap_cmim       w=20u   l=20u          ; 0.6 pF, about 7 us to the inverter threshold
 XGd1     byp      delay    vdd      vss  sg13g2_inv_1
 XGd2     bias_ok  byp      vdd      vss  sg13g2_inv_1
 
@@ -177,5 +160,7 @@ XGd2     bias_ok  byp      vdd      vss  sg13g2_inv_1
 Cw1      vbn      vss      20f
 Cw2      vbp      vss      20f
 Cw3      vcm      vss      20f
+Cw4      vgsink   vss      10f
+Cw5      nref     vss      3f
 
 .ends bias

@@ -12,10 +12,11 @@ Vdd     vdd      0        PWL(0 0 {tramp} {vdd})
 Xbias   vdd  0  vcm  vcmb  vout_ref  ir  i20  vbn  vbp  bias_ok  bias
 
 * loads, estimated
+* The CSA holds ir near vcm, so both sinks work at 0.35 V.
 Ccm     vcm      0        3p
 Rcmb    vcmb     vbl      1meg
 Vbl     vbl      0        0.15
-Vir     ir_load  0        0.25
+Vir     ir_load  0        0.35
 Vmir    ir_load  ir       0
 Vi20    i20      0        0.35
 
@@ -31,40 +32,66 @@ XGload  okload   bias_ok  vdd  0    sg13g2_buf_1
 .control
 set late = 0
 
-* Every output is judged by one combined error: currents against 1 % of their
-* final value and vcm, vcmb and vout_ref against 1 mV, each scaled so that 1
-* means the edge of its band.
+* Each output gets an error scaled so that 1 is the edge of its band: 1 % of
+* the final value for the currents, 1 mV for vcm, vcmb and vout_ref. A part
+* is the last time its error crosses 1, counted from the end of the ramp.
 
 * fast ramp
 tran 10n 40u 0 20n
+let n   = length(time) - 1
 let in  = i(Vunit)
 let ip  = i(Vunitp)
 let ir1 = i(Vmir)
 let ir2 = i(Vi20)
-let e1 = abs(in / in[length(in) - 1] - 1) / 0.01
-let e2 = abs(ip / ip[length(ip) - 1] - 1) / 0.01
-let e3 = abs(ir1 / ir1[length(ir1) - 1] - 1) / 0.01
-let e4 = abs(ir2 / ir2[length(ir2) - 1] - 1) / 0.01
-let e5 = abs(v(vcm) - v(vcm)[length(in) - 1]) / 0.001
-let e6 = abs(v(vcmb) - v(vcmb)[length(in) - 1]) / 0.001
-let e7 = abs(v(vout_ref) - v(vout_ref)[length(in) - 1]) / 0.001
-let m1 = (e1 + e2 + abs(e1 - e2)) / 2
-let m2 = (e3 + e4 + abs(e3 - e4)) / 2
-let m3 = (e5 + e6 + abs(e5 - e6)) / 2
-let m4 = (m1 + m2 + abs(m1 - m2)) / 2
-let m5 = (m3 + e7 + abs(m3 - e7)) / 2
-let error = (m4 + m5 + abs(m4 - m5)) / 2
-let v90 = 0.9 * v(vdd)[length(in) - 1]
+let e1 = abs(in / in[n] - 1) / 0.01
+let e2 = abs(ip / ip[n] - 1) / 0.01
+let e3 = abs(ir1 / ir1[n] - 1) / 0.01
+let e4 = abs(ir2 / ir2[n] - 1) / 0.01
+let e5 = abs(v(vcm) - v(vcm)[n]) / 0.001
+let e6 = abs(v(vcmb) - v(vcmb)[n]) / 0.001
+let e7 = abs(v(vout_ref) - v(vout_ref)[n]) / 0.001
+let units = (e1 + e2 + abs(e1 - e2)) / 2
+let sinks = (e3 + e4 + abs(e3 - e4)) / 2
+let vcms  = (e5 + e6 + abs(e5 - e6)) / 2
+meas tran t_units when units=1 cross=last
+meas tran t_sinks when sinks=1 cross=last
+meas tran t_vcm   when vcms=1  cross=last
+meas tran t_ref   when e7=1    cross=last
+let v90 = 0.9 * v(vdd)[n]
 meas tran t90 when v(vdd)=$&v90 rise=1
-meas tran tsettle when error=1 cross=last
-let vhalf = 0.5 * v(vdd)[length(in) - 1]
+let vhalf = 0.5 * v(vdd)[n]
 meas tran tok when v(bias_ok)=$&vhalf rise=last
-let fast_us = (tsettle - 1u) * 1e6
+let fast_units_us    = (t_units - 1u) * 1e6
+let fast_sinks_us    = (t_sinks - 1u) * 1e6
+let fast_vcm_us      = (t_vcm - 1u) * 1e6
+let fast_vout_ref_us = (t_ref - 1u) * 1e6
+let fast_us = fast_units_us
+if fast_sinks_us > fast_us
+  let fast_us = fast_sinks_us
+end
+if fast_vcm_us > fast_us
+  let fast_us = fast_vcm_us
+end
+if fast_vout_ref_us > fast_us
+  let fast_us = fast_vout_ref_us
+end
 let ok_after_90_us = (tok - t90) * 1e6
+let ok_margin_us   = (tok - 1u) * 1e6 - fast_us
+let ir_pa     = ir1[n] * 1e12
+let i20_ratio = -ir2[n] / ir1[n]
+let idd_ua    = (-i(Vdd)[n] - in[n] - ip[n]) * 1e6
+echo "fast_units_us = $&fast_units_us"
+echo "fast_sinks_us = $&fast_sinks_us"
+echo "fast_vcm_us = $&fast_vcm_us"
+echo "fast_vout_ref_us = $&fast_vout_ref_us"
 echo "fast_settle_us = $&fast_us"
 echo "fast_bias_ok_us = $&ok_after_90_us"
+echo "bias_ok_margin_us = $&ok_margin_us"
+echo "ir_pa = $&ir_pa"
+echo "i20_ratio = $&i20_ratio"
+echo "idd_ua = $&idd_ua"
 set fast_text = "$&fast_us"
-if tok < tsettle
+if ok_margin_us < 0
   set late = 1
 end
 if ok_after_90_us > 10
@@ -75,17 +102,18 @@ end
 alterparam tramp=1m
 reset
 tran 100n 1.04m 0 1u
+let n   = length(time) - 1
 let in  = i(Vunit)
 let ip  = i(Vunitp)
 let ir1 = i(Vmir)
 let ir2 = i(Vi20)
-let e1 = abs(in / in[length(in) - 1] - 1) / 0.01
-let e2 = abs(ip / ip[length(ip) - 1] - 1) / 0.01
-let e3 = abs(ir1 / ir1[length(ir1) - 1] - 1) / 0.01
-let e4 = abs(ir2 / ir2[length(ir2) - 1] - 1) / 0.01
-let e5 = abs(v(vcm) - v(vcm)[length(in) - 1]) / 0.001
-let e6 = abs(v(vcmb) - v(vcmb)[length(in) - 1]) / 0.001
-let e7 = abs(v(vout_ref) - v(vout_ref)[length(in) - 1]) / 0.001
+let e1 = abs(in / in[n] - 1) / 0.01
+let e2 = abs(ip / ip[n] - 1) / 0.01
+let e3 = abs(ir1 / ir1[n] - 1) / 0.01
+let e4 = abs(ir2 / ir2[n] - 1) / 0.01
+let e5 = abs(v(vcm) - v(vcm)[n]) / 0.001
+let e6 = abs(v(vcmb) - v(vcmb)[n]) / 0.001
+let e7 = abs(v(vout_ref) - v(vout_ref)[n]) / 0.001
 let m1 = (e1 + e2 + abs(e1 - e2)) / 2
 let m2 = (e3 + e4 + abs(e3 - e4)) / 2
 let m3 = (e5 + e6 + abs(e5 - e6)) / 2
