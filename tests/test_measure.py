@@ -6,7 +6,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from measure import channel, linearity, rawfile, trim
+from measure import channel, linearity, noise, rawfile, trim
 
 CASES = pathlib.Path(__file__).parent / "cases"
 VDD = 1.2
@@ -169,3 +169,50 @@ def test_threshold_errors_keep_their_sign(before, after):
 def test_trip_outside_the_ramp_fails():
     with pytest.raises(rawfile.RawFileError):
         trim.threshold_error(synthetic_trim(0.0, 0.020), trim.TRIMMED)
+
+
+# noise shares
+
+def noise_spectra(path, densities, frequency):
+    names = ["frequency"] + list(densities)
+    out = ["Title: test spectra", "Plotname: Noise Spectral Density Curves", "Flags: real",
+           f"No. Variables: {len(names)}", f"No. Points: {len(frequency)}", "Variables:"]
+    out += [f"\t{i}\t{name}\tvoltage-density" for i, name in enumerate(names)]
+    out.append("Values:")
+    for point, f in enumerate(frequency):
+        out.append(f" {point}\t{f:.15e}")
+        out += [f"\t{densities[name][point]:.15e}" for name in names[1:]]
+    path.write_text("\n".join(out) + "\n")
+
+
+def test_noise_shares_known_answer(tmp_path):
+    frequency = np.linspace(1e3, 1e6, 101)
+    flat = np.full_like(frequency, 1e-7)
+    densities = {
+        "onoise_r.xdet.rshot": flat,
+        "onoise_r.xdet.rshot_thermal": flat,
+        "onoise_n.xcsa.xmf.nsg13_lv_pmos": 2 * flat,
+        "onoise_n.xcsa.xmf.nsg13_lv_pmos_flicker": 9 * flat,
+        "onoise_n.xbias.xmb1.nsg13_lv_pmos": 3 * flat,
+    }
+    noise_spectra(tmp_path / "n.raw", densities, frequency)
+    squares = noise.integrated_squares(rawfile.read(tmp_path / "n.raw"))
+    assert set(squares) == {"xdet.rshot", "xcsa.xmf.nsg13_lv_pmos", "xbias.xmb1.nsg13_lv_pmos"}
+    band = frequency[-1] - frequency[0]
+    result = noise.shares(squares, 1e-6)
+    assert result["leakage"] == pytest.approx(1e-7 * np.sqrt(band) / 1e-6)
+    assert result["mf"] == pytest.approx(2 * result["leakage"])
+    assert result["bias"] == pytest.approx(3 * result["leakage"])
+    assert result["other"] == 0
+
+
+def test_noise_without_device_vectors_fails(tmp_path):
+    frequency = np.linspace(1e3, 1e6, 11)
+    noise_spectra(tmp_path / "n.raw", {"inoise_spectrum": np.ones_like(frequency)}, frequency)
+    with pytest.raises(rawfile.RawFileError):
+        noise.integrated_squares(rawfile.read(tmp_path / "n.raw"))
+
+
+def test_noise_log_without_figure_fails():
+    with pytest.raises(rawfile.RawFileError):
+        noise.printed_value("enc_e = 12\n", "uv_per_e")

@@ -1,0 +1,60 @@
+lunex shaper recovery and undershoot after a 4 fC pulse
+* ------------------------------------------------------------------------------
+* recovery.sp  baseline return and undershoot after 4 fC
+* ------------------------------------------------------------------------------
+.include ../cells/bias.sp
+.include ../cells/csa.sp
+.include ../cells/shaper.sp
+.include ../cells/discriminator.sp
+.include ../cells/peak_detector.sp
+.include detector.inc
+
+* supply and references
+Vdd     vdd      0        {vdd}
+Vbl     vbl_s    0        0.15
+Rbl     vbl_s    vbl      1k
+Vth     vth_s    0        0.18
+Rth     vth_s    vth      1k
+
+* static logic levels of the discriminator and peak detector
+Vlo     lo_s     0        0
+Rlo     lo_s     lo       200
+Vhi     hi_s     0        {vdd}
+Rhi     hi_s     hi       200
+
+* detector and one 4 fC charge, 5 ns edges and a 10 ns top
+Xdet    in       sensor   0   detector
+Iq      sensor   0        PULSE(0 {4f/15n} 10u 5n 5n 10n 1)
+
+* front end
+Xbias   vdd 0 vcm vcmb vout_ref ir iz vbn vbp bias_ok         bias
+Xcsa    vdd 0 in csa_out iz vcm vout_ref ir vbn vbp           csa
+Xshaper vdd 0 iz vsh vcmb vbl vbn vbp                         shaper
+
+* loads: discriminator at mid code, peak detector tracking
+Xdisc   vdd 0 vsh vth vbl lo hi lo lo lo lo comp vbn vbp      discriminator
+Xpeak   vdd 0 vsh lo held vbn vbp                             peak_detector
+Xcount  count    comp     vdd  0    sg13g2_buf_1
+Cadc    held     0        5p
+Cwvsh   vsh      0        20f
+
+.control
+save v(vsh)
+tran 5n 25u 0 5n
+meas tran base avg v(vsh) from=9u to=9.95u
+meas tran top max v(vsh) from=10u to=12u
+meas tran late find v(vsh) at=13u
+meas tran bottom min v(vsh) from=10.5u to=25u
+let peak = top - base
+let settle_pct = 100 * abs(late - base) / peak
+let under_pct = 100 * (base - bottom) / peak
+let undershoot_pct = 0
+if under_pct > 0
+  let undershoot_pct = under_pct
+end
+let peak_mv = 1e3 * peak
+echo "peak_mv = $&peak_mv"
+echo "settle_pct = $&settle_pct"
+echo "undershoot_pct = $&undershoot_pct"
+.endc
+.end
