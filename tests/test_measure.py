@@ -6,7 +6,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from measure import channel, linearity, noise, rawfile, trim
+from measure import channel, linearity, loops, noise, rawfile, trim
 
 CASES = pathlib.Path(__file__).parent / "cases"
 VDD = 1.2
@@ -216,3 +216,41 @@ def test_noise_without_device_vectors_fails(tmp_path):
 def test_noise_log_without_figure_fails():
     with pytest.raises(rawfile.RawFileError):
         noise.printed_value("enc_e = 12\n", "uv_per_e")
+
+
+# loop margins
+
+def test_margin_takes_whole_turns_out():
+    assert loops.margin_of("phase_low_deg = -1\nphase_cross_deg = -481\n") == pytest.approx(59)
+    assert loops.margin_of("phase_low_deg = -1\nphase_cross_deg = -121\n") == pytest.approx(59)
+    assert loops.margin_of("phase_low_deg = 2\nphase_cross_deg = -200\n") == pytest.approx(-20)
+
+
+def test_margin_of_positive_feedback_fails():
+    with pytest.raises(loops.LoopError):
+        loops.margin_of("phase_low_deg = 178\nphase_cross_deg = -60\n")
+
+
+def test_margin_without_crossing_fails():
+    with pytest.raises(loops.LoopError):
+        loops.margin_of("phase_low_deg = -1\n")
+
+
+CELL = """.subckt amp vdd vss inp out
+XM1 d1 inp tail vdd sg13_lv_pmos w=1u l=1u
+XM2 out fb tail vdd sg13_lv_pmos w=1u l=1u
+.ends amp
+"""
+
+
+def test_opened_cell_moves_one_gate_to_a_new_port():
+    text, ports, extra = loops.opened_cell(CELL, "amp", "xm2", "fb")
+    assert ports == ["vdd", "vss", "inp", "out"]
+    assert extra == ["gate_open", "fb"]
+    assert "XM2 out gate_open tail" in text
+    assert text.startswith(".subckt amp_open vdd vss inp out gate_open fb")
+
+
+def test_opened_cell_with_wrong_gate_fails():
+    with pytest.raises(loops.LoopError):
+        loops.opened_cell(CELL, "amp", "xm1", "fb")

@@ -1,0 +1,226 @@
+# ------------------------------------------------------------------------------
+# loops.py  phase margin of each feedback amplifier
+# ------------------------------------------------------------------------------
+import glob
+import os
+import re
+import subprocess
+import sys
+
+# Each loop is opened at the gate of the amplifier input that closes it. The
+# gate is moved to a new port driven through a large capacitor, and the
+# opened net reaches it through a large inductor, so the operating point is
+# that of the closed loop. The loop gain is -v(net)/v(gate).
+LOOPS = {
+    "csa": ("csa", "xm1", "in"),
+    "pole": ("shaper", "xmp1", "iz"),
+    "filter": ("shaper", "xmf1", "fn"),
+    "peak": ("peak_detector", "xm2", "hold"),
+    "buffer": ("peak_detector", "xmb1", "held"),
+}
+
+FRONT_END = """
+Vbl     vbl_s    0        0.15
+Rbl     vbl_s    vbl      1k
+Vth     vth_s    0        0.18
+Rth     vth_s    vth      1k
+Vlo     lo_s     0        0
+Rlo     lo_s     lo       200
+Vhi     hi_s     0        {vdd}
+Rhi     hi_s     hi       200
+Xdet    in       sensor   0   detector
+Xbias   vdd 0 vcm vcmb vout_ref ir iz vbn vbp bias_ok         bias
+{csa}
+{shaper}
+Xdisc   vdd 0 vsh vth vbl lo hi lo lo lo lo comp vbn vbp      discriminator
+Xpeak   vdd 0 vsh lo held vbn vbp                             peak_detector
+Xcount  count    comp     vdd  0    sg13g2_buf_1
+Cadc    held     0        5p
+"""
+
+PEAK = """
+Vsh     vsh_s    0        0.15
+Rsh     vsh_s    vsh      1k
+Vpr     pr_s     0        {reset}
+Rpr     pr_s     peak_reset 200
+Xbias   vdd 0 vcm vcmb vout_ref ir i20 vbn vbp bias_ok        bias
+Rir     vout_ref ir       1g
+Vi20    i20      0        0.35
+{peak}
+Cadc    held     0        5p
+"""
+
+DETECTOR = """
+.subckt detector electrode sensor vss
+Cdet    sensor     vss        150f
+Rs      sensor     electrode  100
+Ileak   sensor     vss        100p
+.ends detector
+"""
+
+# operating points of the peak loop: rest, full tracking slope, reset
+PEAK_POINTS = [("rest", 0.0, "0"), ("tracking", 1.3e-6, "0"), ("reset", 0.0, "{vdd}")]
+
+
+class LoopError(RuntimeError):
+    pass
+
+
+def opened_cell(netlist, cell, device, net):
+    """Return the cell's subcircuit with the device's gate moved to a new port."""
+    pattern = re.compile(rf"^\.subckt\s+{cell}\s.*?^\.ends\b[^\n]*", re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    found = pattern.search(netlist)
+    if not found:
+        raise LoopError(f"no subcircuit {cell} in the netlist")
+    lines = found.group(0).split("\n")
+    header = lines[0].split()
+    ports = header[2:]
+    moved = 0
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words and words[0].lower() == device:
+            if words[2].lower() != net:
+                raise LoopError(f"{cell}.{device} has its gate on {words[2]}, not {net}")
+            words[2] = "gate_open"
+            lines[index] = " ".join(words)
+            moved += 1
+    if moved != 1:
+        raise LoopError(f"{cell}.{device} found {moved} times")
+    extra = ["gate_open"] + ([] if net in [port.lower() for port in ports] else [net])
+    lines[0] = " ".join([".subckt", f"{cell}_open"] + ports + extra)
+    lines[-1] = f".ends {cell}_open"
+    return "\n".join(lines), ports, extra
+
+
+def instance(name, cell, ports, extra, connections):
+    nodes = [connections.get(port, port) for port in ports] + [connections[port] for port in extra]
+    return f"{name} " + " ".join(nodes) + f" {cell}_open"
+
+
+def deck(header, netlist, loop, load=0.0, reset="0"):
+    cell, device, net = LOOPS[loop]
+    subckt, ports, extra = opened_cell(netlist, cell, device, net)
+    outside = {"gate_open": "gate_open", net: "net_open"}
+    if cell == "peak_detector":
+        connections = {"vss": "0", "vsh": "vsh", "peak_reset": "peak_reset", "held": "held", **outside}
+        if net == "held":
+            connections["held"] = "net_open"
+        body = PEAK.format(reset=reset, peak=instance("Xopen", cell, ports, extra,
+                                                      {**connections, "vdd": "vdd", "vbn": "vbn", "vbp": "vbp"}))
+        if net == "held":
+            body = body.replace("Cadc    held ", "Cadc    net_open ")
+        probe = "net_open"
+        load_line = f"Iload   net_open 0 {load}\n" if net == "hold" else ""
+    else:
+        csa = "Xcsa    vdd 0 in csa_out iz vcm vout_ref ir vbn vbp           csa"
+        shaper = "Xshaper vdd 0 iz vsh vcmb vbl vbn vbp                         shaper"
+        common = {"vdd": "vdd", "vss": "0", "vbn": "vbn", "vbp": "vbp", **outside}
+        if cell == "csa":
+            mapping = {"in": "net_open", "out": "csa_out", "iz": "iz", "vcm": "vcm", "vout_ref": "vout_ref", "ir": "ir"}
+            csa = instance("Xcsa", cell, ports, extra, {**common, **mapping})
+            body = FRONT_END.format(csa=csa, shaper=shaper, vdd="{vdd}").replace("Xdet    in ", "Xdet    net_open ")
+        else:
+            mapping = {"iz": "iz", "vsh": "vsh", "vcmb": "vcmb", "vbl": "vbl"}
+            if net == "iz":
+                mapping["iz"] = "net_open"
+                csa = csa.replace(" iz ", " net_open ")
+            shaper = instance("Xshaper", cell, ports, extra, {**common, **mapping})
+            body = FRONT_END.format(csa=csa, shaper=shaper, vdd="{vdd}")
+            if net == "iz":
+                body = body.replace("ir iz vbn", "ir net_open vbn")
+        probe = "net_open"
+        load_line = ""
+    return f"""loop gain of the {loop} loop
+.include {header}
+.include {netlist_path_placeholder}
+{subckt}
+{DETECTOR}
+Vdd     vdd      0        {{vdd}}
+{body}
+{load_line}Lopen   net_open gate_open 1e12
+Copen   gate_open drive    1
+Vdrive  drive    0        dc 0 ac 1
+.control
+ac dec 20 10 1g
+let gain = -v({probe}) / v(gate_open)
+let mag = db(gain)
+let phase = 180 * cph(gain) / pi
+meas ac crossing when mag=0 fall=1
+meas ac phase_cross find phase at=crossing
+meas ac phase_low find phase at=1e3
+echo "phase_cross_deg = $&phase_cross"
+echo "phase_low_deg = $&phase_low"
+.endc
+.end
+"""
+
+
+netlist_path_placeholder = "{netlist}"
+
+
+def printed(text, name):
+    found = re.findall(rf"^{name} = ([-+0-9.eE]+)\s*$", text, re.MULTILINE)
+    if not found:
+        raise LoopError(f"no figure {name} in the run")
+    return float(found[-1])
+
+
+def margin_of(log):
+    """Phase margin from a run log; the low-frequency phase must show negative feedback.
+
+    The phase is continuous in ngspice and can carry whole turns, so the margin
+    is taken from the phase at the crossing modulo 360 degrees.
+    """
+    low = printed(log, "phase_low_deg") % 360
+    if 90 < low < 270:
+        raise LoopError(f"loop gain phase at low frequency is {low:.0f} deg, not negative feedback")
+    return printed(log, "phase_cross_deg") % 360 - 180
+
+
+def spiceinit(folder):
+    models = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+    found = sorted(glob.glob(os.path.join(models, "*.osdi")))
+    if not found:
+        raise LoopError(f"no OSDI models under {models}")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {path}" for path in found]
+    open(os.path.join(folder, ".spiceinit"), "w").write("\n".join(lines) + "\n")
+
+
+def run(folder, name, text):
+    path = os.path.join(folder, f"{name}.sp")
+    open(path, "w").write(text)
+    done = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True, timeout=600)
+    log = done.stdout + done.stderr
+    open(os.path.join(folder, f"{name}.log"), "w").write(log)
+    if done.returncode != 0:
+        raise LoopError(f"ngspice stopped on the {name} run")
+    return log
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist_path = os.environ["SIGNOFF_NETLIST"]
+    netlist = open(netlist_path).read()
+    spiceinit(folder)
+    margins = {}
+    for loop in ["csa", "pole", "filter", "buffer"]:
+        text = deck(header, netlist, loop).replace("{netlist}", netlist_path)
+        margins[loop] = margin_of(run(folder, loop, text))
+    worst = None
+    for point, load, reset in PEAK_POINTS:
+        text = deck(header, netlist, "peak", load, reset).replace("{netlist}", netlist_path)
+        margin = margin_of(run(folder, f"peak_{point}", text))
+        print(f"pm_peak_{point}_deg = {margin:.4g}")
+        worst = margin if worst is None else min(worst, margin)
+    margins["peak"] = worst
+    for loop, margin in margins.items():
+        print(f"pm_{loop}_deg = {margin:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (LoopError, OSError, KeyError, subprocess.TimeoutExpired) as error:
+        sys.exit(f"loops: {error}")
