@@ -17,17 +17,17 @@ VTH_ABOVE_BASELINE_FC = 0.4
 
 # schedule of tb/channel.sp: release of the empty reset, then each charge with
 # its pulse time and the time its held level is read (2 us after the peak)
-EMPTY_RELEASE = 21e-6
-EMPTY_READ = 22e-6
+EMPTY_RELEASE = 25e-6
+EMPTY_READ = 26e-6
 CHARGES = [  # (fC, pulse, read, end of window)
-    (0.25, 22.0e-6, 24.5e-6, 25.0e-6),
-    (1.0, 26.5e-6, 29.0e-6, 29.5e-6),
-    (2.0, 31.0e-6, 33.5e-6, 34.0e-6),
-    (4.0, 35.5e-6, 38.0e-6, 39.0e-6),
-    (1.0, 40.5e-6, 43.0e-6, 44.0e-6),
+    (0.25, 26.0e-6, 28.5e-6, 29.0e-6),
+    (1.0, 30.5e-6, 33.0e-6, 33.5e-6),
+    (2.0, 35.0e-6, 37.5e-6, 38.0e-6),
+    (4.0, 39.5e-6, 42.0e-6, 43.0e-6),
+    (1.0, 44.5e-6, 47.0e-6, 48.0e-6),
 ]
-CALIBRATED_BY = 20e-6
-IDLE = (43.0e-6, 45.0e-6)
+CALIBRATED_BY = 24e-6
+IDLE = (47.0e-6, 49.0e-6)
 
 
 def code(data, time, vdd):

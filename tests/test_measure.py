@@ -90,7 +90,7 @@ def pulse(time, start, amplitude):
 
 
 def synthetic_channel(gain=0.075, cal_at=16e-6, code=0b10110, flags=True):
-    time = np.linspace(0, 45e-6, 9001)
+    time = np.linspace(0, 49e-6, 9801)
     base = 0.150
     vsh = np.full_like(time, base)
     held = np.full_like(time, base)

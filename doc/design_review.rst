@@ -1,0 +1,151 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst  review findings of the channel plan and their cover
+.. ----------------------------------------------------------------------------
+
+Design review of the channel plan
+=================================
+
+The plan was reviewed before any circuit existed, and again after the first
+landing. The table below holds each finding with the failing case, its
+severity, the change made in the plan or the circuit, and the bench or run
+that covers it. Cases R1 to R4 come from a second reading of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A complex pair at Q = 0.65 with a short real pole undershoots about
+       1.3 % after a pulse, at every corner.
+     - high
+     - Real pole of 0.27 us, f0 near 0.66 MHz, Q at most 0.6, Q checked with
+       the real OTA.
+     - recovery bench, undershoot_pct at every corner
+   * - 2
+     - The gain was not centred, so the cmim corner pushed ff_hot above
+       86.25 mV/fC.
+     - high
+     - Gain centred near 75 mV/fC from the final poles.
+     - linearity bench, gain_mv_fc at ss_cold and ff_hot
+   * - 3
+     - With enable tied high the logic starts unknown, and the settle count
+       ends while the supply is still low.
+     - high
+     - bias_ok from the bias block holds the logic in reset, through a
+       synchroniser.
+     - channel bench with enable high through the ramp; startup bench
+   * - 4
+     - Leakage through Rf1 gives a pedestal of about 60 mV per nA at vsh.
+     - high
+     - A 20 Ir sink at the shaper input; amplitudes referred to the measured
+       baseline.
+     - channel bench (held referred to the empty reset); leakage crossing
+       run not yet made
+   * - 5
+     - A peak detector reset to ground overshoots through the buffer at
+       release.
+     - high
+     - The reset ends with Ch on vsh and the loop at its rest current.
+     - peak detector bench, rest_error_mv; channel bench empty-reset check
+   * - 6
+     - The 5 pF buffer inside the tracking loop leaves about 10 % of full scale
+       of tracking error.
+     - medium
+     - Loop closed on Ch, buffer outside it.
+     - loops bench, pm_peak_deg and pm_buffer_deg; linearity bench
+   * - 7
+     - The trim range left out the pole OTA offset and the pedestal, and a
+       plain search leaves up to one LSB.
+     - medium
+     - LSB 2 mV, range +/-31 mV, half-LSB DAC offset.
+     - trim bench, error_mv and untrimmed_mv over 20 samples, end codes
+   * - 8
+     - At ss, 0 C, 1.08 V with best-case cmim the 4 fC peak runs past the
+       PMOS input range.
+     - medium
+     - vbl lowered to 0.15 V.
+     - crossing run, not yet made
+   * - 9
+     - A small C2 makes the filter resistors add 60 to 100 e-.
+     - medium
+     - C2 of 0.4 pF and a low filter impedance.
+     - noise bench, enc_e with the filter resistor share
+   * - 10
+     - A minimum-size reset device leaks the whole droop budget at ff_hot.
+     - low
+     - Long-channel switches on Ch.
+     - peak detector bench at ff_hot, not yet run
+   * - 11
+     - The tracker is cut off at rest, so small peaks are held far too low.
+     - high
+     - The tracker rests at a sink current, so a pulse meets a live loop.
+     - peak detector bench (0.25 fC error); channel bench
+   * - 12
+     - bias_ok rose before the references settled and the vcm filter bypass
+       opened early.
+     - high
+     - bias_ok after a delay longer than the settling, vcm precharged by a
+       follower until then.
+     - startup bench, start_us and the bias_ok margin at every corner
+   * - 13
+     - The start-up bench had no figure at ss_cold and found 90 % of the
+       supply as a fixed voltage.
+     - medium
+     - Time counted from the end of the ramp, 90 % taken from the final
+       supply.
+     - startup bench at every corner
+   * - 14
+     - A constant sink small enough for the droop makes the rest loop too
+       slow.
+     - high
+     - Rest current switched off after the peak; strong reset path.
+     - loops bench at rest, full slope and reset; peak detector bench
+   * - 15
+     - The vref2 divider on the filtered vcm sags it by 0.2 V.
+     - high
+     - The divider and the pole stage use the buffered vcmb.
+     - noise bench (bias share); trim bench
+   * - 16
+     - A clocked 1 ms slow-ramp run costs 40 to 80 CPU minutes.
+     - medium
+     - The clock runs only from shortly before enable.
+     - slow-ramp calibration run, not yet written
+   * - 17
+     - Counting calibration from 90 % of a 1 ms ramp makes 300 cycles
+       impossible.
+     - medium
+     - Power-up counted from the end of a slow ramp, where enable rises.
+     - slow-ramp calibration run, not yet written
+   * - 18
+     - Ir moved by -33 % to +43 % over the corners with the first bias.
+     - low
+     - New sink reference, Ir within 100 to 102 pA at the three corners.
+     - startup bench, ir_pa at every corner
+   * - R1
+     - A weak peak reset leaves a large peak on Ch, and rising charges hide
+       it.
+     - high
+     - Strong clear switch for the whole reset; minimum reset width 1 us;
+       1 fC after 4 fC in the channel bench.
+     - channel bench; linearity bench takes its charges out of order
+   * - R2
+     - The pole-zero cancellation rests on the Mz to Mf match, and no
+       mismatch run covers it.
+     - high
+     - Mf and Mz sized for 0.52 mV threshold sigma.
+     - mismatch run of the CSA and shaper, not yet written
+   * - R3
+     - The noise budget left out vcm.
+     - high
+     - Bias block in the noise bench, with its own share.
+     - noise bench, enc_bias_e
+   * - R4
+     - With a slow ramp the trim is found below the supply range.
+     - medium
+     - Enable tied high only for ramps ending before the settle count ends.
+     - slow-ramp calibration run, not yet written
