@@ -1,0 +1,5 @@
+# Discriminator: comparator edges kicked the shared vbp line
+
+With the second stage load and the hysteresis source mirrored straight from vbp, the discriminator bench at tt showed vbp moving by 3.5 mV at each comparator edge, recovering over about 0.5 us, and spanning 16 mV over the whole run. Every block that mirrors vbp would see this as a current step of a few percent. The cause is that both devices went between triode and saturation as o2 and the hysteresis node swung, and their large gate area coupled the swing into vbp.
+
+The second stage load now hangs on a local diode fed by one vbn unit, and the hysteresis source is steered to vss when it is not used, so it stays in saturation. In the same bench vbp then stayed within 0.6 mV. That check was made before the later change of the steering switches to NMOS and was not repeated on the final cell.
