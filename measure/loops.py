@@ -204,19 +204,24 @@ def main():
     netlist_path = os.environ["SIGNOFF_NETLIST"]
     netlist = open(netlist_path).read()
     spiceinit(folder)
-    margins = {}
-    for loop in ["csa", "pole", "filter", "buffer"]:
-        text = deck(header, netlist, loop).replace("{netlist}", netlist_path)
-        margins[loop] = margin_of(run(folder, loop, text))
-    worst = None
-    for point, load, reset in PEAK_POINTS:
-        text = deck(header, netlist, "peak", load, reset).replace("{netlist}", netlist_path)
-        margin = margin_of(run(folder, f"peak_{point}", text))
-        print(f"pm_peak_{point}_deg = {margin:.4g}")
-        worst = margin if worst is None else min(worst, margin)
-    margins["peak"] = worst
-    for loop, margin in margins.items():
-        print(f"pm_{loop}_deg = {margin:.4g}")
+    runs = [(loop, loop, 0.0, "0") for loop in ["csa", "pole", "filter", "buffer"]]
+    runs += [("peak", f"peak_{point}", load, reset) for point, load, reset in PEAK_POINTS]
+    margins, failures = {}, []
+    for loop, name, load, reset in runs:
+        try:
+            text = deck(header, netlist, loop, load, reset).replace("{netlist}", netlist_path)
+            margin = margin_of(run(folder, name, text))
+        except LoopError as error:
+            failures.append(f"{name}: {error}")
+            continue
+        if loop == "peak":
+            print(f"pm_{name}_deg = {margin:.4g}")
+        margins.setdefault(loop, []).append(margin)
+    for loop, values in margins.items():
+        if loop != "peak" or len(values) == len(PEAK_POINTS):
+            print(f"pm_{loop}_deg = {min(values):.4g}")
+    if failures:
+        raise LoopError("; ".join(failures))
 
 
 if __name__ == "__main__":

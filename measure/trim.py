@@ -12,9 +12,9 @@ THRESHOLD_ABOVE_BASELINE = 0.030
 
 # schedule of tb/trim.sp: the untrimmed ramp with the logic in reset, the
 # search, then the trimmed ramp
-UNTRIMMED = (5.0e-6, 11.0e-6)
-TRIMMED = (27.0e-6, 33.0e-6)
-CODE_READ = 26.5e-6
+UNTRIMMED = (15.0e-6, 21.0e-6)
+TRIMMED = (37.0e-6, 43.0e-6)
+CODE_READ = 36.8e-6
 
 
 def threshold_error(data, ramp):

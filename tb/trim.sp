@@ -20,14 +20,14 @@ Rth     vth_s    vth      1k
 * clock, enable after the untrimmed ramp
 Vclk    clk_s    0        PULSE(0 {vdd} 50n 1n 1n 49n 100n)
 Rclk    clk_s    clk      200
-Ven     en_s     0        PWL(0 0 11.5u 0 11.501u {vdd})
+Ven     en_s     0        PWL(0 0 21.5u 0 21.501u {vdd})
 Ren     en_s     enable   200
 
 * CSA side of the shaper input
 * The pole-zero copies carry 20 times the 100 pA leakage into iz, and the ramp
 * moves vsh at about 3.1 mV/nA, slow against the shaper's 0.5 us peaking.
 Ipz     0        iz       2n
-Iramp   0        iz       PWL(0 0 5u -6.4n 11u 25.6n 11.2u 0 27u 4.8n 33u 14.4n)
+Iramp   0        iz       PWL(0 0 15u -6.4n 21u 25.6n 21.2u 0 36.9u 0 37u 4.8n 43u 14.4n)
 Ccz     iz       0        500f
 
 * blocks
@@ -44,7 +44,7 @@ Cdone   cal_done 0        5f
 
 .control
 save v(vsh) v(comp) v(cal_done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdd)
-tran 5n 33.5u 0 5n
+tran 5n 43.5u 0 5n
 set filetype=ascii
 write trim.raw v(vdd) v(vsh) v(comp) v(cal_done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 .endc

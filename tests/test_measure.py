@@ -144,16 +144,17 @@ def test_calibration_never_done_fails():
 # synthetic trim run
 
 def synthetic_trim(offset_before, offset_after):
-    time = np.linspace(0, 33.5e-6, 6701)
+    (a_start, a_stop), (b_start, b_stop) = trim.UNTRIMMED, trim.TRIMMED
+    time = np.linspace(0, b_stop + 0.5e-6, 8701)
     vsh = np.full_like(time, 0.150)
-    ramp_a = (time >= 5e-6) & (time <= 11e-6)
-    vsh[ramp_a] += -0.020 + (time[ramp_a] - 5e-6) / 6e-6 * 0.100
-    ramp_b = (time >= 27e-6) & (time <= 33e-6)
-    vsh[ramp_b] += 0.015 + (time[ramp_b] - 27e-6) / 6e-6 * 0.030
-    trip = 0.150 + 0.030 + np.where(time < 20e-6, offset_before, offset_after)
+    ramp_a = (time >= a_start) & (time <= a_stop)
+    vsh[ramp_a] += -0.020 + (time[ramp_a] - a_start) / (a_stop - a_start) * 0.100
+    ramp_b = (time >= b_start) & (time <= b_stop)
+    vsh[ramp_b] += 0.015 + (time[ramp_b] - b_start) / (b_stop - b_start) * 0.030
+    trip = 0.150 + 0.030 + np.where(time < (a_stop + b_start) / 2, offset_before, offset_after)
     comp = np.where(vsh > trip, VDD, 0.0)
     data = {"time": time, "v(vdd)": np.full_like(time, VDD), "v(vsh)": vsh, "v(comp)": comp,
-            "v(cal_done)": np.where(time > 26e-6, VDD, 0.0)}
+            "v(cal_done)": np.where(time > trim.CODE_READ - 0.5e-6, VDD, 0.0)}
     for bit in range(5):
         data[f"v(trim{bit})"] = np.zeros_like(time)
     return data
