@@ -4,7 +4,10 @@
 .subckt peak_detector vdd vss vsh peak_reset held vbn vbp
 
 * tracking amplifier tail
-XMta    tail    vbp     vdd     vdd     sg13_lv_pmos  w=16u   l=2u  ng=4   ; four vbp units, 4 uA
+XMta    tsource vbp     vdd     vdd     sg13_lv_pmos  w=16u   l=2u  ng=4   ; four vbp units, 4 uA
+XMsa    tail    pull    tsource vdd     sg13_lv_pmos  w=2u    l=0.13u ng=1 ; off in the preset, works as a cascode otherwise
+XMsl    left    pull_b  tsource vdd     sg13_lv_pmos  w=2u    l=0.13u ng=1 ; half the tail to each load in the preset
+XMsf    first   pull_b  tsource vdd     sg13_lv_pmos  w=2u    l=0.13u ng=1 ; copy of XMsl
 
 * tracking amplifier input pair
 XM1     left    vsh     tail    tail    sg13_lv_pmos  w=10u   l=1u  ng=2   ; weak inversion, low Vsg for 0.5 V input at ss
@@ -35,23 +38,28 @@ XCh     hold    vss     cap_cmim        w=25.8u l=25.8u                    ; 1 p
 * The sink is four times the tracker current in series with that limiter, so it
 * takes the smaller of the two. At rest the limiter sets it and the loop keeps
 * its full gain. After the peak the tracker turns off and the sink follows it
-* down at once, so Ch loses well under 1 fC to it, and in hold only leakage
-* drains Ch.
+* down, so Ch loses little to it.
 XMs1    copy    gate    vdd     vdd     sg13_lv_pmos  w=2u    l=1u  ng=1   ; copy of XMt
 XMm1    copy    copy    vss     vss     sg13_lv_nmos  w=0.5u  l=4u  ng=1   ; long L, low Vds sensitivity
 XMm2    hold    copy    sk1     vss     sg13_lv_nmos  w=2u    l=4u  ng=4   ; four copies of XMm1, so the limiter alone sets the rest current
-XMk2    sk1     vbn     vss     vss     sg13_lv_nmos  w=0.6u  l=60u ng=4   ; limiter, four units, about 50 nA
+XMk1    sk1     sink_on sk2     vss     sg13_lv_nmos  w=0.3u  l=1u  ng=1   ; stacks with XMm2 in hold, sk1 rises and the leakage falls
+XMk2    sk2     vbn     vss     vss     sg13_lv_nmos  w=0.6u  l=60u ng=4   ; limiter, four units, about 50 nA
+
+* hold release
+* The copy diode alone would take microseconds to let go of its charge once the
+* tracker is off, and the sink would drain Ch meanwhile. The peak-found latch
+* empties it.
+XMk3    copy    found   vss     vss     sg13_lv_nmos  w=0.3u  l=0.5u ng=1
 
 * restoring sink
 * A small sink pulls Ch back onto vsh at rest, which the limited sink above
-* cannot do once the tracker is off. The peak-found latch turns it off when
-* the tracker turns off after a peak, so Ch loses under 1 fC to it.
+* cannot do once the tracker is off. The peak-found latch turns it off.
 XMq1    hold    sink_on q1      vss     sg13_lv_nmos  w=0.3u  l=1u  ng=1   ; switch, long L for low leakage in hold
 XMq2    q1      vbn     vss     vss     sg13_lv_nmos  w=0.15u l=100u ng=1  ; about 5 nA
 
 * tracker off sense
 XMs3    sense   copy    vss     vss     sg13_lv_nmos  w=0.5u  l=4u  ng=1   ; copy of XMm1, the tracker current
-XMs4    sense   vbp     vdd     vdd     sg13_lv_pmos  w=0.15u l=4u  ng=1   ; about 20 nA threshold
+XMs4    sense   vbp     vdd     vdd     sg13_lv_pmos  w=0.22u l=4u  ng=1   ; about 30 nA threshold, half the rest current, so the latch sets soon after the peak
 XGs1    off     sense   vdd     vss     sg13g2_buf_1
 
 * latch blanking
@@ -71,38 +79,42 @@ XGl3    sink_on found   vdd     vss     sg13g2_inv_1
 * reset drive
 XMi1n   reset_b peak_reset vss  vss     sg13_lv_nmos  w=0.74u l=0.13u ng=1
 XMi1p   reset_b peak_reset vdd  vdd     sg13_lv_pmos  w=1.12u l=0.13u ng=1
-XMi2n   clear   reset_b starve  vss     sg13_lv_nmos  w=0.74u l=0.13u ng=1
-XMi2s   starve  vbn     vss     vss     sg13_lv_nmos  w=1u    l=2u  ng=1   ; one vbn unit, 1 uA slows the switch turn-off
-XMi2p   clear   reset_b vdd     vdd     sg13_lv_pmos  w=1.12u l=0.13u ng=1
-XCe     clear   vss     cap_cmim        w=5u    l=5u                       ; 37 fF, 50 ns fall with the 1 uA pull-down
 
 * reset phases
-* The clear switch holds Ch on vsh for the whole reset. For the first 0.65 us a
-* ramped sink also draws on Ch, so the loop turns the tracker on from its hold
-* state, and the sink then ramps off while the switch still clamps any
-* overshoot. The reset thus ends with the tracker at its rest current and the
-* switch carrying almost nothing, and its release moves nothing.
+* The clear switch holds Ch on vsh for the whole reset. For the first 0.5 us
+* the amplifier is also preset to its rest state: the tail bypasses the input
+* pair and feeds half its current to each mirror side, as at balance, the
+* first-stage output is held on a diode copy of XM5 and the tracker gate on a
+* diode copy of the tracker. The Miller capacitor thus holds its rest charge
+* whatever Ch held before, and the loop takes over again for the rest of the
+* reset.
 XMd1    dsrc    vbp     vdd     vdd     sg13_lv_pmos  w=0.3u  l=2u  ng=1   ; about 75 nA
 XMd2    dly     reset_b dsrc    vdd     sg13_lv_pmos  w=0.3u  l=0.13u ng=1
 XMd3    dly     reset_b vss     vss     sg13_lv_nmos  w=0.3u  l=0.13u ng=1
-XCd     dly     vss     cap_cmim        w=9.6u  l=9.6u                     ; 140 fF, dly2 falls about 0.65 us into the reset
+XCd     dly     vss     cap_cmim        w=8.2u  l=8.2u                     ; 100 fF, dly2 falls about 0.5 us into the reset at tt, 0.75 us at ss_cold
 XMd4    dly2    dly     vss     vss     sg13_lv_nmos  w=0.3u  l=0.13u ng=1
 XMd5    dly2    vbp     vdd     vdd     sg13_lv_pmos  w=0.15u l=4u  ng=1   ; weak pull-up, dly2 falls once dly passes the NMOS threshold
-XGd5    pull_b  clear   dly2    vdd vss sg13g2_nand2_1
+XGd5    pull_b  peak_reset dly2 vdd vss sg13g2_nand2_1
+XGd6    pull    pull_b  vdd     vss     sg13g2_inv_1
 
 * clear switch
-XMr     link    clear   vsh     vss     sg13_lv_nmos  w=0.5u  l=2u  ng=1   ; long L, off at Vgs = -vsh for low leakage
+XMr     link    peak_reset vsh  vss     sg13_lv_nmos  w=0.5u  l=2u  ng=1   ; long L, off at Vgs = -vsh for low leakage
 XRr     hold    link    vss     rppd    w=0.5u  l=137u  b=0                ; 70 kohm, limits the kick into vsh to 3 uA
 
-* ramped sink
-XMrb1   nreset  vbp     vdd     vdd     sg13_lv_pmos  w=4u    l=2u  ng=1   ; one vbp unit, local 1 uA
-XMrb2   nreset  nreset  vss     vss     sg13_lv_nmos  w=1u    l=2u  ng=1   ; local copy of the vbn diode
-XGd6    pull    pull_b  vdd     vss     sg13g2_inv_1
-XMrs1   rpre    pull    nreset  vss     sg13_lv_nmos  w=0.5u  l=0.13u ng=1
-XMrs2   rpre    pull_b  vss     vss     sg13_lv_nmos  w=0.5u  l=0.13u ng=1
-XRrg    rpre    rgate   vss     rppd    w=0.5u  l=470u  b=0                ; 240 kohm
-XCrg    rgate   vss     cap_cmim        w=20u   l=20u                      ; 0.6 pF, 0.14 us with XRrg, so the loop follows the sink both ways
-XMc2    hold    rgate   vss     vss     sg13_lv_nmos  w=0.5u  l=2u  ng=1   ; 0.5 uA, 35 mV across the clear switch turns the tracker on fast
+* amplifier preset
+* Both presets are diode copies at low impedance, because the gate node settles
+* only against the mismatch of XM5 and XM6. The tracker copy runs at half the
+* rest current density, so the loop should leave the preset by turning the
+* tracker further on. At release the gate still steps up by 0.15 to 0.2 V,
+* because the first-stage output dips a few mV and the zero resistor multiplies
+* that about twenty times.
+XRsd    vdd     dsource vss     rppd    w=0.5u  l=2.45u b=0                ; 1.25 kohm, XRs over eighty
+XMtd    preset  preset  dsource vdd     sg13_lv_pmos  w=160u  l=1u  ng=32  ; eighty copies of XMt, sinks the Miller charge fast
+XMkd    preset  vbn     vss     vss     sg13_lv_nmos  w=2u    l=2u  ng=2   ; two vbn units, 25 nA for each tracker copy
+XMgs    gate    pull_b  preset  vdd     sg13_lv_pmos  w=0.3u  l=0.13u ng=1 ; gate preset switch, small for little charge at release
+XMfp    fpreset vbp     vdd     vdd     sg13_lv_pmos  w=16u   l=2u  ng=4   ; four vbp units, as XM6
+XMfd    fpreset fpreset vss     vss     sg13_lv_nmos  w=4u    l=2u  ng=2   ; copy of XM5 at its rest current, lifts the Miller node fast
+XMfs    first   pull    fpreset vss     sg13_lv_nmos  w=0.3u  l=0.13u ng=1 ; first stage preset switch, small for little charge at release
 
 * buffer tail
 XMba    btail   vbp     vdd     vdd     sg13_lv_pmos  w=16u   l=2u  ng=4   ; four vbp units, 4 uA
@@ -130,5 +142,6 @@ Cw3     bright  vss     2f
 Cw4     held    vss     2f
 Cw5     copy    vss     2f
 Cw6     sense   vss     2f
+Cw7     preset  vss     2f
 
 .ends peak_detector

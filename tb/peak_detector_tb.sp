@@ -296,22 +296,23 @@ meas tran vp4 max v(vsh) from=19u to=21u
 meas tran h4 find v(held) at=21.5u
 meas tran vp5 max v(vsh) from=24u to=26u
 meas tran h5 find v(held) at=26.5u
-meas tran h5b find v(held) at=24u
-meas tran d5a find v(held) at=24.5u
-meas tran d5b find v(held) at=26.5u
+meas tran d5a find v(held) at=24.9u
+meas tran d5b find v(held) at=26.9u
 let rest_error_mv = (held0 - rest) * 1e3
 let e1 = (h1 - vp1) * 1e3
 let e2 = (h2 - vp2) * 1e3
 let e3 = (h3 - vp3) * 1e3
 let e4 = (h4 - vp4) * 1e3
 let e5 = (h5 - vp5) * 1e3
+let droop_mv = (d5a - d5b) * 1e3
 echo "rest_error_mv = $&rest_error_mv"
 echo "error_025fc_mv = $&e1"
 echo "error_1fc_mv = $&e2"
 echo "error_4fc_mv = $&e3"
 echo "error_1fc_after_4fc_mv = $&e4"
 echo "error_2fc_mv = $&e5"
+echo "droop_mv = $&droop_mv"
 set filetype=ascii
-write peak_tb.raw v(vsh) v(held) v(xdut.hold) v(xdut.gate) v(xdut.sense) v(xdut.found) v(xdut.pull_b) v(xdut.blank)
+write peak_tb.raw v(vsh) v(held) v(xdut.hold) v(xdut.gate) v(xdut.first) v(xdut.preset) v(xdut.fpreset) v(xdut.left) v(xdut.pull_b)
 .endc
 .end
