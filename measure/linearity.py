@@ -10,8 +10,8 @@ from measure import rawfile
 
 # schedule of tb/linearity.sp: empty reset, then one slot of 5 us for each
 # charge, taken out of order so that every reset must clear a different peak
-EMPTY_READ = 14.0e-6
-FIRST_SLOT = 14.5e-6
+EMPTY_READ = 28.0e-6
+FIRST_SLOT = 28.5e-6
 SLOT = 5.0e-6
 ORDER = [4.0, 0.25, 2.0, 0.5, 3.0, 1.0]
 READ_AFTER = 4.0e-6

@@ -22,11 +22,14 @@ Vth     vth_s    0        0.18
 Rth     vth_s    vth      1k
 
 * clock, enable tied high through the ramp, peak reset
+* The first reset clears what the peak detector caught of the front end's
+* start-up transient, which lies above the 4 fC range.
 Vclk    clk_s    0        PULSE(0 {vdd} 50n 1n 1n 49n 100n)
 Rclk    clk_s    clk      200
 Ven     en_s     0        PWL(0 0 1u {vdd})
 Ren     en_s     enable   200
-Vpr     pr_s     0        PWL(0 0 24u 0 24.001u {vdd} 25u {vdd} 25.001u 0
+Vpr     pr_s     0        PWL(0 0 20u 0 20.001u {vdd} 21u {vdd} 21.001u 0
++                             24u 0 24.001u {vdd} 25u {vdd} 25.001u 0
 +                             29u 0 29.001u {vdd} 30u {vdd} 30.001u 0
 +                             33.5u 0 33.501u {vdd} 34.5u {vdd} 34.501u 0
 +                             38u 0 38.001u {vdd} 39u {vdd} 39.001u 0

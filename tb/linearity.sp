@@ -21,28 +21,31 @@ Rbl     vbl_s    vbl      1k
 Vth     vth_s    0        0.18
 Rth     vth_s    vth      1k
 
-* clock, enable held low, peak reset before each charge
+* clock, enable held low, peak reset after power-up and before each charge
+* The first reset clears what the peak detector caught of the front end's
+* start-up transient, which lies above the 4 fC range.
 Vclk    clk_s    0        PULSE(0 {vdd} 50n 1n 1n 49n 100n)
 Rclk    clk_s    clk      200
 Ven     en_s     0        0
 Ren     en_s     enable   200
-Vpr     pr_s     0        PWL(0 0 12u 0 12.001u {vdd} 13u {vdd} 13.001u 0
-+                             14.5u 0 14.501u {vdd} 15.5u {vdd} 15.501u 0
-+                             19.5u 0 19.501u {vdd} 20.5u {vdd} 20.501u 0
-+                             24.5u 0 24.501u {vdd} 25.5u {vdd} 25.501u 0
-+                             29.5u 0 29.501u {vdd} 30.5u {vdd} 30.501u 0
-+                             34.5u 0 34.501u {vdd} 35.5u {vdd} 35.501u 0
-+                             39.5u 0 39.501u {vdd} 40.5u {vdd} 40.501u 0)
+Vpr     pr_s     0        PWL(0 0 20u 0 20.001u {vdd} 21u {vdd} 21.001u 0
++                             26u 0 26.001u {vdd} 27u {vdd} 27.001u 0
++                             28.5u 0 28.501u {vdd} 29.5u {vdd} 29.501u 0
++                             33.5u 0 33.501u {vdd} 34.5u {vdd} 34.501u 0
++                             38.5u 0 38.501u {vdd} 39.5u {vdd} 39.501u 0
++                             43.5u 0 43.501u {vdd} 44.5u {vdd} 44.501u 0
++                             48.5u 0 48.501u {vdd} 49.5u {vdd} 49.501u 0
++                             53.5u 0 53.501u {vdd} 54.5u {vdd} 54.501u 0)
 Rpr     pr_s     peak_reset 200
 
 * detector and charges out of order
 Xdet    in       sensor   0   detector
-Iq1     sensor   0        PULSE(0 {4f/15n}    16u   5n 5n 10n 1)
-Iq2     sensor   0        PULSE(0 {0.25f/15n} 21u   5n 5n 10n 1)
-Iq3     sensor   0        PULSE(0 {2f/15n}    26u   5n 5n 10n 1)
-Iq4     sensor   0        PULSE(0 {0.5f/15n}  31u   5n 5n 10n 1)
-Iq5     sensor   0        PULSE(0 {3f/15n}    36u   5n 5n 10n 1)
-Iq6     sensor   0        PULSE(0 {1f/15n}    41u   5n 5n 10n 1)
+Iq1     sensor   0        PULSE(0 {4f/15n} 30u   5n 5n 10n 1)
+Iq2     sensor   0        PULSE(0 {0.25f/15n} 35u   5n 5n 10n 1)
+Iq3     sensor   0        PULSE(0 {2f/15n} 40u   5n 5n 10n 1)
+Iq4     sensor   0        PULSE(0 {0.5f/15n} 45u   5n 5n 10n 1)
+Iq5     sensor   0        PULSE(0 {3f/15n} 50u   5n 5n 10n 1)
+Iq6     sensor   0        PULSE(0 {1f/15n} 55u   5n 5n 10n 1)
 
 * channel
 Xdut    vdd 0 in vbl vth clk enable peak_reset flag held cal_done
@@ -60,7 +63,7 @@ Ct0     trim0    0        5f
 
 .control
 save v(xdut.vsh) v(held)
-tran 5n 44.5u 0 5n
+tran 5n 58.5u 0 5n
 set filetype=ascii
 write linearity.raw v(xdut.vsh) v(held)
 .endc
