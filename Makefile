@@ -5,6 +5,7 @@ SHELL       := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 CONFIG      := signoff/lunex.toml
 VVP         := build/rtl/lunex_calib.vvp
+JOBS        := $(shell nproc)
 
 .PHONY: all rtl test pytest signoff channel clean
 
@@ -24,14 +25,14 @@ pytest:
 	python3 -m pytest -q tests
 
 signoff: rtl
-	signoff run $(CONFIG) | tee build/signoff.log
+	signoff run $(CONFIG) -j $(JOBS) | tee build/signoff.log
 	@echo "---- signoff/pending"
 	@cat signoff/pending
 
 # whole-channel bench at typical, with its plot
 channel: rtl
 	signoff sim $(CONFIG) channel --corner tt
-	python3 -m measure.plot_channel build/signoff/lunex/spec/channel/tt/channel.raw doc/channel_tt.png
+	python3 -m measure.plot_channel build/signoff/lunex.sim.channel/spec/channel/tt/channel.raw doc/channel_tt.png
 
 clean:
 	rm -rf build
