@@ -4,7 +4,7 @@ LUNEX is a one-channel energy-resolving readout for a pixellated photon-counting
 
 ## 1 Block diagram
 
-The channel is built from the blocks below.
+The channel is built from the blocks below. Each analog block is one hand-written SPICE subcircuit under `cells/`, and the calibration logic is `rtl/lunex_calib.sv`, run in ngspice through d_cosim.
 
 ```
  in --[csa: folded cascode, Cf || Mf, replica Mr]--[Mz x20 || Cz x20]--[shaper: pole + MFB filter]--+-- vsh
@@ -17,34 +17,40 @@ The channel is built from the blocks below.
  [bias: beta multiplier, start-up] --> vbn, vbp, vcm, vcmb, vout_ref, Ir, 20 Ir, bias_ok
 ```
 
-## 2 State of the design
+## 2 Results at typical
 
-The table below lists what exists and what each figure comes from. Every figure is from the schematic, at the typical corner, from `signoff sim signoff/lunex.toml BENCH --corner tt`.
+The table below gives each row of the specification at the typical corner. Every figure comes from the schematic (no block is drawn yet), from `signoff sim signoff/lunex.toml BENCH --corner tt` on the committed cells. Rows that are not met, and every part not yet built, are listed in `signoff/pending`, which CI prints.
 
-| Part | State | Figure |
-|---|---|---|
-| bias (cells/bias.sp) | first cut, transistors | startup bench: bias_ok rises at 2.3 us, current settles within 1 % at 4.4 us on the 1 us ramp; 65 us after 90 % of the supply on the 1 ms ramp; row missed (bench prints 999) |
-| calibration logic (rtl/lunex_calib.sv) | written, runs in d_cosim | 144 clock cycles from reset release to cal_done in an Icarus run with a behavioural comparator (not committed as a bench) |
-| csa, shaper, discriminator, peak_detector | not built | none |
-| channel top (cells/lunex.sp, cells/calib.sp) | written, not simulated | none |
-| benches channel, linearity, trim, startup | written; only startup has run | see above |
-| benches noise, recovery, loops, model | not written | none |
+| Row | Limit | tt figure | Bench |
+|---|---|---|---|
+| gain | 63.75 to 86.25 mV/fC | 73.6 mV/fC | linearity |
+| inl | at most 1 % | 0.46 % | linearity |
+| enc | at most 120 e- | 105 e- (peaking 536 ns) | noise |
+| recovery | at most 1 % at 3 us | 0.12 % | recovery |
+| undershoot | at most 1 % | 0.34 % | recovery |
+| threshold | at most 3 mV after trim | 1.70 mV (nominal, no mismatch; the 20-sample run is CI's) | trim |
+| calibration | at most 300 cycles | 214.5 cycles | channel |
+| power | at most 0.4 mW | 0.232 mW | channel |
+| function_typical | 0 failed checks | 1 (0.25 fC held 15.7 mV against at least 15.94 mV) | channel |
+| startup | at most 5 us | 3.08 us | startup |
+| stability (csa, pole, filter, buffer) | at least 45 deg | 81, 58, 72, 90 deg | loops |
+| stability (peak) | at least 45 deg | 43 deg at rest, below zero at 1.3 uA | loops |
 
-Every row that is not met and every part not built is listed in signoff/pending, which CI prints.
+The noise bench prints the share of each main source in electrons: leakage 19, Mf 25, Rf1 35, CSA pair 34, filter resistors 31, bias block (vcm and vcmb) 64. The bias share is over its budget of 20 e-, because the vcmb buffer's noise reaches vsh inside the shaper band.
 
 ## 3 Tools
 
-The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45 with d_cosim, Icarus Verilog, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. Python measurement code uses numpy, scipy, matplotlib and pytest from requirements.txt.
+The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45 with d_cosim, Icarus Verilog, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. Python measurement code uses numpy, scipy, matplotlib and pytest from `requirements.txt`. `.ci/run` installs the Debian and Python packages that it uses and stops on a missing ngspice, signoff or kit.
 
 ## 4 Commands
 
-The whole-channel bench at typical, with a plot of vsh, held and flag in doc/channel_tt.png:
+The whole-channel bench at typical, with a plot of vsh, held and flag in `doc/channel_tt.png`:
 
 ```
 make channel
 ```
 
-The tests, as CI runs them (pytest of the measurement code, then `signoff run` on each configuration in signoff/, then the pending list):
+The tests, as CI runs them (pytest of the measurement code, then `signoff run` on each configuration in `signoff/`, then the pending list):
 
 ```
 make test
@@ -52,15 +58,17 @@ make test
 
 ## 5 Bench CPU time
 
-The table below gives the CPU time of each bench at tt with one ngspice thread, beside the plan's estimate.
+The table below gives the time of each bench at tt with one ngspice thread (wall time of `signoff sim` on an idle core), beside the plan's estimate.
 
 | Bench | Estimate | Measured |
 |---|---|---|
-| channel | 3 to 8 min | not run, cells missing |
-| linearity | 3 to 6 min | not run, cells missing |
-| noise | 1 min | bench not written |
-| recovery | 1 min | bench not written |
-| trim | 1 to 2 min a sample | not run, cells missing |
-| loops | 1 min | bench not written |
-| startup | 1 min | about 1 min (wall time of `signoff sim` at tt) |
+| channel | 3 to 8 min | about 9 min |
+| linearity | 3 to 6 min | about 9 min |
+| noise | 1 min | 20 s |
+| recovery | 1 min | 25 s |
+| trim | 1 to 2 min a sample | about 4 min a sample |
+| loops | 1 min | 10 s |
+| startup | 1 min | 5 s |
 | model | 3 min | not built |
+
+The trim row runs 20 samples at tt, so it is the longest part of CI. `make test` runs the sign-off with one job per core.
