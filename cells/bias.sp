@@ -121,13 +121,13 @@ XMir     ir       vgsink   vsink    vss  sg13_lv_nmos  w=0.15u l=10u  ng=1   ; s
 XMi20    i20      vgsink   vsink    vss  sg13_lv_nmos  w=3u    l=10u  ng=20  ; 20 sink units
 
 * vcmb buffer
-XMbt     btail    pcore    vdd      vdd  sg13_lv_pmos  w=8u    l=4u   ng=4   ; 1 uA tail
-XMb1     bd1      vcmb     btail    vdd  sg13_lv_pmos  w=4u    l=2u   ng=1   ; feedback input
-XMb2     bo1      vcm      btail    vdd  sg13_lv_pmos  w=4u    l=2u   ng=1   ; vcm input
-XMbl1    bd1      bd1      vss      vss  sg13_lv_nmos  w=1u    l=2u   ng=1   ; mirror load
-XMbl2    bo1      bd1      vss      vss  sg13_lv_nmos  w=1u    l=2u   ng=1   ; mirror load
-XMbo     vcmb     bo1      vss      vss  sg13_lv_nmos  w=2u    l=1u   ng=2   ; 2 uA at the mirror level
-XMbp     vcmb     pcore    vdd      vdd  sg13_lv_pmos  w=16u   l=4u   ng=8   ; 2 uA source
+XMbt     btail    pcore    vdd      vdd  sg13_lv_pmos  w=32u   l=4u   ng=16  ; 4 uA tail, for the noise of vcmb
+XMb1     bd1      vcmb     btail    vdd  sg13_lv_pmos  w=20u   l=2u   ng=4   ; feedback input, 40 um2 against flicker noise
+XMb2     bo1      vcm      btail    vdd  sg13_lv_pmos  w=20u   l=2u   ng=4   ; vcm input, copy of XMb1
+XMbl1    bd1      bd1      vss      vss  sg13_lv_nmos  w=4u    l=8u   ng=2   ; mirror load, long for low gm and flicker noise
+XMbl2    bo1      bd1      vss      vss  sg13_lv_nmos  w=4u    l=8u   ng=2   ; copy of XMbl1
+XMbo     vcmb     bo1      vss      vss  sg13_lv_nmos  w=4u    l=1u   ng=4   ; 4 uA with margin for the divider current
+XMbp     vcmb     pcore    vdd      vdd  sg13_lv_pmos  w=32u   l=4u   ng=16  ; 4 uA source
 XCbm     bo1      bm                 cap_cmim       w=18u   l=18u          ; Miller compensation
 XRbm     bm       vcmb     vss           rppd          w=1u    l=40u  b=0    ; zero nulling
 

@@ -11,3 +11,18 @@ The output also starts low. The charge amplifier closes its loop while vcm rises
 With the reset gate fed from vgr through about 1 Mohm and the high clamp XMu, the input reaches vcm within about 3 us of the ramp at tt, and the current into iz is within 0.4 nA of its final value by 15 us at tt. The output still starts low, 0.12 V below its 50 us value at 10 us, and rises at the leakage rate, so it is not within a few mV of its rest by 15 us at any corner. At tt ir is overcharged to about 0.44 V during the ramp, through the channel capacitance of XMr while vgr swings, and then falls at 100 pA over its 50 fF (about 2 mV/us), so vgr and vgf are still 0.15 V high at 15 us. At ss_cold ir settles by 20 us but the output is 0.1 V low at 20 us, and at ff_hot the output is 25 mV high at 20 us.
 
 The recovery run at ss_cold depends on this. Its operating point fails at ss_cold, the transient start leaves ir near 0.86 V, and the output is still near 0.82 V at 60 us, so a pulse clips. The csa bench at ss_cold, whose operating point converges, rests correctly (output 0.49 V, ir 0.29 V). A fix still needs a fast discharge path for ir that is off in regulation, and a start that leaves the output above its rest level with vgf near its final value.
+
+## Fourth round (not in the cell)
+
+The cell is unchanged by this round, because no variant met the power-up targets at all three corners. The figures below are from scratch power-up runs (1 us ramp, bias block, detector, ir and iz sinks from the bias block, 120 us) and from the recovery run. The settling time is the last exit from a band of 3 mV (out, vgf, ir) or 0.1 nA (iz), counted from t = 0.
+
+| Variant | Corner | out | vgf | ir | iz |
+|---|---|---|---|---|---|
+| present cell | tt | 119 us | 54 us | 39 us | 27 us |
+| start phase, 10 fF on ir | tt | 20 us | 21 us | 8 us | 13 us |
+| start phase, 10 fF on ir | ff_hot | no settling, ir swings by 0.3 V | | | |
+| start phase, 10 fF on ir | ss_cold | timestep too small at 0.9 us | | | |
+
+The start-phase variant adds a timer (0.15 pF from vdd, discharged by a vbn-biased device, about 4.5 us at tt), which shorts the vbn and vbp filters and enables a 50 nA transconductor that sinks current from the input until out equals vout_ref. It also adds a discharge device on ir gated by the replica amplifier's mirror node, and cuts the ir capacitor to 10 fF. At tt the output and vgf are within 3 mV by about 20 us and iz within 0.1 nA by 13 us. The release of the start switch still puts about 1 fC on the input, so out restarts 40 to 50 mV high. Its recovery run gives 0.17 % and 0.38 % at tt, 0.43 % and 0.26 % at ff_hot, and 2.1 % and 13.6 % at ss_cold, where the operating point now converges but the pulse still sits on a settling replica loop.
+
+Note that out cannot come within a few mV 11 us after its start unless it is placed within about 10 mV of its final value. Near rest it settles with the reset time constant (6.6 us at tt, 12.4 us at ff_hot), whichever side it starts from. The placement against vout_ref is 10 mV off at tt and 22 mV off at ff_hot, where Mf carries only about 60 pA of the leakage at rest.
