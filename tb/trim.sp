@@ -27,7 +27,7 @@ Ren     en_s     enable   200
 * The pole-zero copies carry 20 times the 100 pA leakage into iz, and the ramp
 * moves vsh at about 3.1 mV/nA, slow against the shaper's 0.5 us peaking.
 Ipz     0        iz       2n
-Iramp   0        iz       PWL(0 0 15u -6.4n 21u 25.6n 21.2u 0 36.9u 0 37u 4.8n 43u 14.4n)
+Iramp   0        iz       PWL(0 0 14.9u 0 15u -6.4n 21u 25.6n 21.2u 0 36.9u 0 37u 4.8n 43u 14.4n)
 Ccz     iz       0        500f
 
 * blocks
