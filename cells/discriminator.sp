@@ -27,7 +27,7 @@ XMrbp    ref      cal_b    vbl      vdd  sg13_lv_pmos  w=1u    l=0.13u ng=1   ; 
 XMtail   tail     vbp      vdd      vdd  sg13_lv_pmos  w=32u   l=2u   ng=8   ; eight vbp units, 8 uA
 
 * input pair
-XM1      d1       vsh      tail     tail sg13_lv_pmos  w=20u   l=1u   ng=4   ; weak inversion for headroom, 0.5 mV Vt sigma
+XM1      d1       vsh      tail     tail sg13_lv_pmos  w=20u   l=1u   ng=4   ; low Vgs for headroom, 0.5 mV Vt sigma
 XM2      o1       ref      tail     tail sg13_lv_pmos  w=20u   l=1u   ng=4   ; copy of XM1
 
 * load mirror
@@ -52,12 +52,25 @@ XMi2p    comp_n   n1       vdd      vdd  sg13_lv_pmos  w=1u    l=0.13u ng=1   ; 
 XMi3n    comp     comp_n   vss      vss  sg13_lv_nmos  w=0.5u  l=0.13u ng=1   ; drives one kit buffer input
 XMi3p    comp     comp_n   vdd      vdd  sg13_lv_pmos  w=1u    l=0.13u ng=1   ; twice XMi3n
 
+* trim reference
+* The DAC unit is a mix of a local Vgs/R current and a share of the PTAT bias.
+* The PTAT bias alone moved the LSB from 1.79 mV at ss_cold to 2.57 mV at
+* ff_hot, because the pair's gm/Id falls with temperature. The DAC gates hang
+* on the local diode rsum, so the trim sources never load vbp.
+XMrb     rdrv     vbp      vdd      vdd  sg13_lv_pmos  w=2u    l=2u   ng=1   ; half a vbp unit, 0.5 uA
+XMrs     rdrv     rtop     vss      vss  sg13_lv_nmos  w=1u    l=2u   ng=1   ; unit NMOS, its Vgs is the reference
+XMrf     rsum     rdrv     rtop     vss  sg13_lv_nmos  w=2u    l=1u   ng=1   ; follower onto the resistor
+XRref    rtop     vss      vss           rppd          w=0.5u  l=1000u b=0    ; Vgs / R, 0.56 uA
+XCref    rdrv     vss                cap_cmim       w=5u    l=5u           ; loop compensation
+XMrp     rsum     vbn      vss      vss  sg13_lv_nmos  w=0.4u  l=2u   ng=1   ; PTAT share, 0.44 uA, sets the corner balance
+XMrd     rsum     rsum     vdd      vdd  sg13_lv_pmos  w=12u   l=4u   ng=12  ; 12 DAC units, 83 nA each
+
 * trim DAC sources
-XMd4     s4       vbp      vdd      vdd  sg13_lv_pmos  w=16u   l=7.5u ng=16  ; 16 units
-XMd3     s3       vbp      vdd      vdd  sg13_lv_pmos  w=8u    l=7.5u ng=8   ; 8 units
-XMd2     s2       vbp      vdd      vdd  sg13_lv_pmos  w=4u    l=7.5u ng=4   ; 4 units
-XMd1     s1       vbp      vdd      vdd  sg13_lv_pmos  w=2u    l=7.5u ng=2   ; 2 units
-XMd0     s0       vbp      vdd      vdd  sg13_lv_pmos  w=1u    l=7.5u ng=1   ; unit, 1 mV at the input in either branch
+XMd4     s4       rsum     vdd      vdd  sg13_lv_pmos  w=16u   l=4u   ng=16  ; 16 units
+XMd3     s3       rsum     vdd      vdd  sg13_lv_pmos  w=8u    l=4u   ng=8   ; 8 units
+XMd2     s2       rsum     vdd      vdd  sg13_lv_pmos  w=4u    l=4u   ng=4   ; 4 units
+XMd1     s1       rsum     vdd      vdd  sg13_lv_pmos  w=2u    l=4u   ng=2   ; 2 units
+XMd0     s0       rsum     vdd      vdd  sg13_lv_pmos  w=1u    l=4u   ng=1   ; unit, 1 mV at the input in either branch
 
 * trim DAC steering
 * A set bit steers its source into d1 and raises the trip level, a clear bit
@@ -77,14 +90,19 @@ XMs0b    s0       trim0_b  o1       vss  sg13_lv_nmos  w=0.5u  l=0.13u ng=1   ; 
 * release hysteresis
 * The source feeds o1 only while comp is high and cal is low, which lowers the
 * release level and leaves the rising trip point alone. Otherwise it is dumped
-* into a diode near the o1 level, so it stays in saturation, does not kick vbp
-* and shares no charge with o1 when it is switched over.
-XMh      sh       vbp      vdd      vdd  sg13_lv_pmos  w=3u    l=7.5u ng=3   ; three DAC units, 3 mV on release
-XMhc     sh       comp     shc      vss  sg13_lv_nmos  w=0.5u  l=0.13u ng=1   ; switch, carries 0.2 uA
-XMhk     shc      cal_b    o1       vss  sg13_lv_nmos  w=0.5u  l=0.13u ng=1   ; copy of XMhc
-XMhd1    sh       comp_n   hdump    vss  sg13_lv_nmos  w=0.5u  l=0.13u ng=1   ; copy of XMhc
-XMhd2    sh       cal      hdump    vss  sg13_lv_nmos  w=0.5u  l=0.13u ng=1   ; copy of XMhc
-XMhdd    hdump    hdump    vss      vss  sg13_lv_nmos  w=0.3u  l=2u   ng=1   ; load density of XM3, holds sh near o1
+* into a diode near the o1 level, so it stays in saturation and shares no
+* charge with o1 when it is switched over. Each path is a single switch driven
+* by a complementary pair, so no node between switches is left without a DC
+* path while cal is high.
+XMh      sh       rsum     vdd      vdd  sg13_lv_pmos  w=3u    l=4u   ng=3   ; three DAC units, 3.5 mV on release
+XMen     en       cal_b    comp     vss  sg13_lv_nmos  w=0.5u  l=0.13u ng=1   ; pass gate, comp to en while cal is low
+XMep     en       cal      comp     vdd  sg13_lv_pmos  w=1u    l=0.13u ng=1   ; completes the pass gate
+XMeg     en       cal      vss      vss  sg13_lv_nmos  w=0.5u  l=0.13u ng=1   ; holds en low while cal is high
+XMebn    en_b     en       vss      vss  sg13_lv_nmos  w=0.5u  l=0.13u ng=1   ; minimum inverter
+XMebp    en_b     en       vdd      vdd  sg13_lv_pmos  w=1u    l=0.13u ng=1   ; twice XMebn
+XMhs     sh       en       o1       vss  sg13_lv_nmos  w=0.5u  l=0.13u ng=1   ; switch, carries 0.25 uA
+XMhd     sh       en_b     hdump    vss  sg13_lv_nmos  w=0.5u  l=0.13u ng=1   ; copy of XMhs
+XMhdd    hdump    hdump    vss      vss  sg13_lv_nmos  w=0.3u  l=2u   ng=1   ; near the load density of XM3, holds sh near o1
 
 * wire load, estimated
 Cw1      vsh      vss      5f
@@ -94,9 +112,13 @@ Cw4      o2       vss      2f
 Cw5      comp     vss      3f
 Cw6      vbp      vss      10f
 Cw7      vbpl     vss      2f
-Cw8      n1       vss      1f
+Cw8      n1       vss      2f
 Cw9      comp_n   vss      2f
 Cw10     sh       vss      1f
 Cw11     d1       vss      3f
+Cw12     en       vss      2f
+Cw13     en_b     vss      1f
+Cw14     rsum     vss      5f
+Cw15     rdrv     vss      2f
 
 .ends discriminator

@@ -95,10 +95,6 @@ Xdut    vdd_dut  0  vsh  vth  vbl  cal  trim4  trim3  trim2  trim1  trim0  comp 
 Xload   comp_b   comp     vdd  0    sg13g2_buf_1
 Ccomp   comp     0        5f
 
-* The kit header's reltol of 1e-4 stalls the run with 'timestep too small' at
-* some comparator edges (reported at the bias core), so it is relaxed here.
-.option reltol=1e-3
-
 .control
 save v(vdd) v(vsh) v(vbl) v(vth) v(comp) i(Vidd)
 tran 5n 369u 0 20n
