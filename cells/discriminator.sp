@@ -87,6 +87,15 @@ XMs1b    s1       trim1_b  o1       vss  sg13_lv_nmos  w=0.5u  l=0.13u ng=1   ; 
 XMs0a    s0       trim0    d1       vss  sg13_lv_nmos  w=0.5u  l=0.13u ng=1   ; copy of XMs4a
 XMs0b    s0       trim0_b  o1       vss  sg13_lv_nmos  w=0.5u  l=0.13u ng=1   ; copy of XMs4a
 
+* search centring
+* The search ends on the highest code at which comp still reads high, so the
+* baseline lies up to one LSB above that code's trip level. A half unit sits in
+* o1 while calibrating and in d1 in operation, which moves the trip level up
+* by half an LSB once the search is done and centres the residue.
+XMdh     sh2      rsum     vdd      vdd  sg13_lv_pmos  w=1u    l=8u   ng=1   ; half unit, twice the length of XMd0
+XMsha    sh2      cal_b    d1       vss  sg13_lv_nmos  w=0.5u  l=0.13u ng=1   ; copy of XMs4a, in operation
+XMshb    sh2      cal      o1       vss  sg13_lv_nmos  w=0.5u  l=0.13u ng=1   ; copy of XMs4a, while calibrating
+
 * release hysteresis
 * The source feeds o1 only while comp is high and cal is low, which lowers the
 * release level and leaves the rising trip point alone. Otherwise it is dumped
@@ -119,6 +128,7 @@ Cw11     d1       vss      3f
 Cw12     en       vss      2f
 Cw13     en_b     vss      1f
 Cw14     rsum     vss      5f
+Cw16     sh2      vss      1f
 Cw15     rdrv     vss      2f
 
 .ends discriminator

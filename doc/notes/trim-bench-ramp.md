@@ -5,3 +5,5 @@ The trim bench at tt (schematic, `signoff sim signoff/lunex.toml trim --corner t
 The PWL now holds the current at zero up to 0.1 us before each ramp, and the schedule starts 10 us later so that the bias and the shaper have settled before the untrimmed ramp. The same run then printed an untrimmed error of -0.99 mV and a trimmed error of -1.70 mV at the nominal corner without mismatch.
 
 The trimmed error lies between 0 and one LSB below the threshold, because the search keeps the highest code at which comp still reads high and the half-LSB offset of the DAC applies in calibration and in operation alike. Centring it needs the half LSB in operation only.
+
+The discriminator now carries a half unit that sits in o1 while calibrating and in d1 in operation. Its bench at tt shows the operating trip level 1.02 mV above the calibrating one at the same code (the mux_mv figure now holds this half LSB), and the trim bench at tt without mismatch printed a trimmed error of -1.23 mV and an untrimmed error of -0.48 mV, both at code 16. The 0.75 mV between the two ramps at the same code is not explained yet.
