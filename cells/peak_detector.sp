@@ -59,7 +59,7 @@ XMq2    q1      vbn     vss     vss     sg13_lv_nmos  w=0.15u l=100u ng=1  ; abo
 
 * tracker off sense
 XMs3    sense   copy    vss     vss     sg13_lv_nmos  w=0.5u  l=4u  ng=1   ; copy of XMm1, the tracker current
-XMs4    sense   vbp     vdd     vdd     sg13_lv_pmos  w=0.22u l=4u  ng=1   ; about 30 nA threshold, half the rest current, so the latch sets soon after the peak
+XMs4    sense   vbp     vdd     vdd     sg13_lv_pmos  w=0.3u  l=4u  ng=1   ; about 40 nA threshold, 80 % of the rest current, so the latch sets soon after the peak
 XGs1    off     sense   vdd     vss     sg13g2_buf_1
 
 * latch blanking

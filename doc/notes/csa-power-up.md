@@ -1,4 +1,35 @@
-# CSA power-up: replica node charged on the ramp, output starting low
+# CSA power-up: replica node charged on the ramp, output placement
+
+## What holds now
+
+The cell is unchanged. It does not settle within the power-up targets at any corner, and the recovery run fails at ss_cold. The power-up bench (a 1 us supply ramp with the bias block, the detector model and the loads of the recovery run) takes the final values from 58 to 60 us and prints the last exit from a band of 3 mV (out, vgf, ir) or 0.1 nA (iz), counted from the start of the ramp. For the present cell the values at 60 us are not yet final, so its figures below show only the size of the error.
+
+| Run | Corner | out at 12 us | vgf at 12 us | ir at 12 us | iz at 12 us |
+|---|---|---|---|---|---|
+| power-up, present cell | tt | +74 mV | +158 mV | +88 mV | -1.8 nA |
+| power-up, present cell | ff_hot | -73 mV | -35 mV | +104 mV | -0.24 nA |
+| power-up, present cell | ss_cold | +137 mV | +353 mV | +83 mV | -3.7 nA |
+
+In all three runs ir is charged to about 0.1 V above its final value during the ramp and falls at the 100 pA of the sink, so vgr and vgf stay displaced and the output drifts with them. The recovery run gives 0.12 % settling and 0.33 % undershoot at tt. At ss_cold its operating point fails, the transient start leaves the block unsettled when the charge arrives at 10 us, and it gives 13.1 % and 21.0 %.
+
+## Fifth round (not in the cell)
+
+The candidate adds a start phase with two timers, both discharged or charged by one bias unit so that they start only once the bias is up. The first (0.15 pF, about 4.5 us at tt) holds ir at vcm through a small NMOS switch until the replica amplifier is biased, which removes the overcharge of the ramp. The replica device is XMr at w=1u l=9u with 10 fF on ir, as described in the note on the replica capacitor. The second (0.26 pF charged by a vbp-biased PMOS, 9 to 11 us) shorts the vbn and vbp filters and enables a 50 nA PMOS-pair stage that places out at vout_ref by driving the input directly. There is no switch in the input path. The stage tail fades as the timer node rises, and only then is the stage shut off, as described in the notes on the placement pair, its leakage and its release.
+
+| Run | Corner | out | vgf | ir | iz |
+|---|---|---|---|---|---|
+| settling time, candidate | tt | 22.9 us | 19.0 us | 6.4 us | 15.3 us |
+| settling time, candidate | ff_hot | 32.1 us | 24.7 us | 5.9 us | 12.3 us |
+| settling time, candidate | ss_cold | 23.7 us | 14.8 us | 9.0 us | 18.8 us |
+| error at 12 us, candidate | tt | +18.9 mV | +4.5 mV | -0.4 mV | +0.14 nA |
+| error at 12 us, candidate | ff_hot | +48.8 mV | -7.6 mV | -0.7 mV | +0.13 nA |
+| error at 12 us, candidate | ss_cold | +9.3 mV | +13.1 mV | -0.7 mV | +3.9 nA |
+
+The candidate settles to the rest values of the csa bench at every corner. The replica node now meets the target everywhere, but the output does not, because the shut-off of the placement stage lifts it by 15 to 40 mV just after the start. Its recovery run gives 0.24 % settling and 0.27 % undershoot at tt, 0.47 % and 0.48 % at ss_cold (operating point still through the transient start) and 0.18 % and 0.06 % at ff_hot. The ss_cold case is fixed, but the tt settling is twice that of the present cell, mostly because of the faster replica loop (0.15 % with the present XMr and 50 fF in the same candidate). The csa bench at tt is unchanged by it (36.5 mV/fC at 1 fC, 36.7 mV/fC at 4 fC, 39.7 uA, pole-zero ratio 19.49). The loop margin was not rerun. Every run in this note uses the committed shaper, discriminator and peak detector.
+
+## Earlier rounds
+
+### First round
 
 A power-up run of the csa with the bias block and an ideal 100 pA sink on ir from 3 us (standing for a fast bias sink) showed two separate causes of slow settling at tt.
 
@@ -6,13 +37,13 @@ The replica node is charged during the supply ramp. The vdd ramp and vout_ref's 
 
 The output also starts low. The charge amplifier closes its loop while vcm rises from 0.08 V to 0.35 V, with nearly no voltage across Cf, so the output settles near 0.31 V instead of 0.55 V. Mf can only lower the voltage across Cf, so the output then rises at the leakage rate of 4 mV/us and needs about 60 us at tt, whatever the replica loop does. A fix needs a start-up path that draws current from the input while the output is well below its rest level (for example a small comparator of out against vout_ref driving an NMOS sink on the input), or a start that leaves the output above its rest level, from where Mf settles it within about 2.5 reset time constants (15 to 20 us).
 
-## Present cut
+### Committed cell before this round
 
 With the reset gate fed from vgr through about 1 Mohm and the high clamp XMu, the input reaches vcm within about 3 us of the ramp at tt, and the current into iz is within 0.4 nA of its final value by 15 us at tt. The output still starts low, 0.12 V below its 50 us value at 10 us, and rises at the leakage rate, so it is not within a few mV of its rest by 15 us at any corner. At tt ir is overcharged to about 0.44 V during the ramp, through the channel capacitance of XMr while vgr swings, and then falls at 100 pA over its 50 fF (about 2 mV/us), so vgr and vgf are still 0.15 V high at 15 us. At ss_cold ir settles by 20 us but the output is 0.1 V low at 20 us, and at ff_hot the output is 25 mV high at 20 us.
 
 The recovery run at ss_cold depends on this. Its operating point fails at ss_cold, the transient start leaves ir near 0.86 V, and the output is still near 0.82 V at 60 us, so a pulse clips. The csa bench at ss_cold, whose operating point converges, rests correctly (output 0.49 V, ir 0.29 V). A fix still needs a fast discharge path for ir that is off in regulation, and a start that leaves the output above its rest level with vgf near its final value.
 
-## Fourth round (not in the cell)
+### Fourth round (not in the cell)
 
 The cell is unchanged by this round, because no variant met the power-up targets at all three corners. The figures below are from scratch power-up runs (1 us ramp, bias block, detector, ir and iz sinks from the bias block, 120 us) and from the recovery run. The settling time is the last exit from a band of 3 mV (out, vgf, ir) or 0.1 nA (iz), counted from t = 0.
 
