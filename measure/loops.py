@@ -137,6 +137,10 @@ def deck(header, netlist, loop, load=0.0, reset="0"):
 {DETECTOR}
 Vdd     vdd      0        {{vdd}}
 {body}
+* A shunt of 1 Tohm on every node settles the operating point of the peak
+* detector's hold node, which only gates and open switches touch once a peak
+* is found; it adds 1 pS against the 3 nS of the CSA reset at 100 pA.
+.option rshunt=1e12
 {load_line}Lopen   net_open gate_open 1e12
 Copen   gate_open drive    1
 Vdrive  drive    0        dc 0 ac 1
@@ -206,13 +210,14 @@ def main():
     spiceinit(folder)
     runs = [(loop, loop, 0.0, "0") for loop in ["csa", "pole", "filter", "buffer"]]
     runs += [("peak", f"peak_{point}", load, reset) for point, load, reset in PEAK_POINTS]
-    margins, failures = {}, []
+    margins, misses = {}, []
     for loop, name, load, reset in runs:
+        text = deck(header, netlist, loop, load, reset).replace("{netlist}", netlist_path)
+        log = run(folder, name, text)
         try:
-            text = deck(header, netlist, loop, load, reset).replace("{netlist}", netlist_path)
-            margin = margin_of(run(folder, name, text))
+            margin = margin_of(log)
         except LoopError as error:
-            failures.append(f"{name}: {error}")
+            misses.append(f"{name}: {error}")
             continue
         if loop == "peak":
             print(f"pm_{name}_deg = {margin:.4g}")
@@ -220,8 +225,11 @@ def main():
     for loop, values in margins.items():
         if loop != "peak" or len(values) == len(PEAK_POINTS):
             print(f"pm_{loop}_deg = {min(values):.4g}")
-    if failures:
-        raise LoopError("; ".join(failures))
+
+    # A loop whose margin cannot be read prints no figure, so its row fails as
+    # not measured; a simulation that stops ends the bench with an error.
+    for line in misses:
+        print(f"loops: no margin for {line}", file=sys.stderr)
 
 
 if __name__ == "__main__":
