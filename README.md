@@ -25,18 +25,33 @@ The table below gives each row of the specification at the typical corner. Every
 |---|---|---|---|
 | gain | 63.75 to 86.25 mV/fC | 73.6 mV/fC | linearity |
 | inl | at most 1 % | 0.46 % | linearity |
-| enc | at most 120 e- | 105 e- (peaking 536 ns) | noise |
-| recovery | at most 1 % at 3 us | 0.12 % | recovery |
-| undershoot | at most 1 % | 0.34 % | recovery |
-| threshold | at most 3 mV after trim | 1.70 mV (nominal, no mismatch; the 20-sample run is CI's) | trim |
+| enc | at most 120 e- | 95 e- (peaking 536 ns) | noise |
+| recovery | at most 1 % at 3 us | 0.51 % | recovery |
+| undershoot | at most 1 % | 0.17 % | recovery |
+| threshold | at most 3 mV after trim | 1.37 mV, worst of 20 fixed-seed samples (untrimmed 0.1 to 14.0 mV, no end code) | trim |
 | calibration | at most 300 cycles | 214.5 cycles | channel |
-| power | at most 0.4 mW | 0.232 mW | channel |
-| function_typical | 0 failed checks | 1 (0.25 fC held 15.7 mV against at least 15.94 mV) | channel |
-| startup | at most 5 us | 3.08 us | startup |
-| stability (csa, pole, filter, buffer) | at least 45 deg | 81, 58, 72, 90 deg | loops |
-| stability (peak) | at least 45 deg | 43 deg at rest, below zero at 1.3 uA | loops |
+| power | at most 0.4 mW | 0.239 mW | channel |
+| function_typical | 0 failed checks | 0 | channel |
+| startup | at most 5 us | 2.8 us | startup |
+| stability (csa, pole, filter, buffer) | at least 45 deg | 81, 50, 66, 90 deg | loops |
+| stability (peak) | at least 45 deg | -4.5 deg at 1.3 uA; at rest not readable | loops |
 
-The noise bench prints the share of each main source in electrons: leakage 19, Mf 25, Rf1 35, CSA pair 34, filter resistors 31, bias block (vcm and vcmb) 64. The bias share is over its budget of 20 e-, because the vcmb buffer's noise reaches vsh inside the shaper band.
+The gain and INL figures come from a linearity run made before the last change of the peak detector's tracker-off threshold; the channel bench after it held 19.9, 71.0, 142.8, 288.7 and 68.2 mV for 0.25, 1, 2, 4 and 1 fC. The noise bench prints the share of each main source in electrons: leakage 19, Mf 25, Rf1 34, CSA pair 35, filter resistors 31, bias block (vcm and vcmb) 48. The bias share is over its budget of 20 e-, because the vcmb buffer's noise reaches vsh inside the shaper band.
+
+At the other two corners the design is not closed. The table below gives the rows that were run there (schematic, `signoff sim ... --corner`).
+
+| Row | ss_cold | ff_hot |
+|---|---|---|
+| gain | 45.9 mV/fC | 75.0 mV/fC |
+| inl | 14.0 % | 9.0 % |
+| enc | no operating point | 105 e- |
+| recovery, undershoot | no operating point | 0.17 %, 0.05 % |
+| calibration | 219.5 cycles | 218.5 cycles |
+| function | 10 failed checks | 9 failed checks |
+| startup | 3.5 us | 3.5 us |
+| stability (csa, pole, filter, buffer) | 84, 61, 66, 91 deg | 80, 39, 67, 89 deg |
+
+The CSA settles only 20 to 60 us after a 1 us supply ramp, so at ss_cold the front end has not reached its rest when the charges come, and at ff_hot the peak detector holds small charges low. Both are listed in `signoff/pending`. Figure 1 (`doc/channel_tt.png`, from the channel bench at tt) shows vsh, held, flag and cal_done.
 
 ## 3 Tools
 
