@@ -23,8 +23,8 @@ The table below gives each row of the specification at the typical corner. Every
 
 | Row | Limit | tt figure | Bench |
 |---|---|---|---|
-| gain | 63.75 to 86.25 mV/fC | 73.6 mV/fC | linearity |
-| inl | at most 1 % | 0.46 % | linearity |
+| gain | 63.75 to 86.25 mV/fC | 73.1 mV/fC | linearity |
+| inl | at most 1 % | 0.39 % | linearity |
 | enc | at most 120 e- | 95 e- (peaking 536 ns) | noise |
 | recovery | at most 1 % at 3 us | 0.51 % | recovery |
 | undershoot | at most 1 % | 0.17 % | recovery |
@@ -36,7 +36,7 @@ The table below gives each row of the specification at the typical corner. Every
 | stability (csa, pole, filter, buffer) | at least 45 deg | 81, 50, 66, 90 deg | loops |
 | stability (peak) | at least 45 deg | -4.5 deg at 1.3 uA; at rest not readable | loops |
 
-The gain and INL figures come from a linearity run made before the last change of the peak detector's tracker-off threshold; the channel bench after it held 19.9, 71.0, 142.8, 288.7 and 68.2 mV for 0.25, 1, 2, 4 and 1 fC. The noise bench prints the share of each main source in electrons: leakage 19, Mf 25, Rf1 34, CSA pair 35, filter resistors 31, bias block (vcm and vcmb) 48. The bias share is over its budget of 20 e-, because the vcmb buffer's noise reaches vsh inside the shaper band.
+The channel bench held 19.9, 71.0, 142.8, 288.7 and 68.2 mV for 0.25, 1, 2, 4 and 1 fC. The noise bench prints the share of each main source in electrons: leakage 19, Mf 25, Rf1 34, CSA pair 35, filter resistors 31, bias block (vcm and vcmb) 48. The bias share is over its budget of 20 e-, because the vcmb buffer's noise reaches vsh inside the shaper band.
 
 At the other two corners the design is not closed. The table below gives the rows that were run there (schematic, `signoff sim ... --corner`).
 
