@@ -86,4 +86,4 @@ The table below gives the time of each bench at tt with one ngspice thread (wall
 | startup | 1 min | 5 s |
 | model | 3 min | not built |
 
-The trim row runs 20 samples at tt, so it is the longest part of CI. `make test` runs the sign-off with one job per core.
+The trim row runs 20 samples at tt, so it is the longest part of CI. `make test` runs the sign-off with one job per core; on 8 cores the whole `.ci/run` took about 25 minutes in a clean clone, of which the spec rows took 18 minutes, and ended SIGNOFF OPEN with every open item in `signoff/pending`.
