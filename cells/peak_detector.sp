@@ -49,7 +49,7 @@ XMk2    sk2     vbn     vss     vss     sg13_lv_nmos  w=0.6u  l=60u ng=4   ; lim
 * The copy diode alone would take microseconds to let go of its charge once the
 * tracker is off, and the sink would drain Ch meanwhile. The peak-found latch
 * empties it.
-XMk3    copy    found   vss     vss     sg13_lv_nmos  w=0.3u  l=0.5u ng=1
+XMk3    copy    found   vss     vss     sg13_lv_nmos  w=0.3u  l=0.5u ng=1   ; pulls the copy node down in hold, so the mirrored sink is off
 
 * restoring sink
 * A small sink pulls Ch back onto vsh at rest, which the limited sink above
@@ -63,8 +63,8 @@ XMs4    sense   vbp     vdd     vdd     sg13_lv_pmos  w=0.3u  l=4u  ng=1   ; abo
 XGs1    off     sense   vdd     vss     sg13g2_buf_1
 
 * latch blanking
-XMb7    stretch reset_b vdd     vdd     sg13_lv_pmos  w=0.5u  l=0.13u ng=1
-XMb8    stretch reset_b slow    vss     sg13_lv_nmos  w=0.5u  l=0.13u ng=1
+XMb7    stretch reset_b vdd     vdd     sg13_lv_pmos  w=0.5u  l=0.13u ng=1   ; minimum size, charges the 37 fF blanking node at once
+XMb8    stretch reset_b slow    vss     sg13_lv_nmos  w=0.5u  l=0.13u ng=1   ; minimum size, XMb9 below it sets the slow fall
 XMb9    slow    vbn     vss     vss     sg13_lv_nmos  w=0.15u l=12u ng=1   ; about 15 nA, 0.4 us fall on XCbl
 XCbl    stretch vss     cap_cmim        w=5u    l=5u                       ; 37 fF
 XGbl    blank   stretch vdd     vss     sg13g2_buf_1
@@ -77,8 +77,8 @@ XGl2    found_b off     found   vdd vss sg13g2_nor2_1
 XGl3    sink_on found   vdd     vss     sg13g2_inv_1
 
 * reset drive
-XMi1n   reset_b peak_reset vss  vss     sg13_lv_nmos  w=0.74u l=0.13u ng=1
-XMi1p   reset_b peak_reset vdd  vdd     sg13_lv_pmos  w=1.12u l=0.13u ng=1
+XMi1n   reset_b peak_reset vss  vss     sg13_lv_nmos  w=0.74u l=0.13u ng=1   ; kit inverter sizes, drives gates only
+XMi1p   reset_b peak_reset vdd  vdd     sg13_lv_pmos  w=1.12u l=0.13u ng=1   ; kit inverter sizes, drives gates only
 
 * reset phases
 * The clear switch holds Ch on vsh for the whole reset. For the first 0.5 us
@@ -89,10 +89,10 @@ XMi1p   reset_b peak_reset vdd  vdd     sg13_lv_pmos  w=1.12u l=0.13u ng=1
 * whatever Ch held before, and the loop takes over again for the rest of the
 * reset.
 XMd1    dsrc    vbp     vdd     vdd     sg13_lv_pmos  w=0.3u  l=2u  ng=1   ; about 75 nA
-XMd2    dly     reset_b dsrc    vdd     sg13_lv_pmos  w=0.3u  l=0.13u ng=1
-XMd3    dly     reset_b vss     vss     sg13_lv_nmos  w=0.3u  l=0.13u ng=1
+XMd2    dly     reset_b dsrc    vdd     sg13_lv_pmos  w=0.3u  l=0.13u ng=1   ; small switch, XMd1 sets the ramp current
+XMd3    dly     reset_b vss     vss     sg13_lv_nmos  w=0.3u  l=0.13u ng=1   ; small, clears the window capacitor at release
 XCd     dly     vss     cap_cmim        w=8.2u  l=8.2u                     ; 100 fF, dly2 falls about 0.5 us into the reset at tt, 0.75 us at ss_cold
-XMd4    dly2    dly     vss     vss     sg13_lv_nmos  w=0.3u  l=0.13u ng=1
+XMd4    dly2    dly     vss     vss     sg13_lv_nmos  w=0.3u  l=0.13u ng=1   ; small, trips near its threshold against the weak XMd5
 XMd5    dly2    vbp     vdd     vdd     sg13_lv_pmos  w=0.15u l=4u  ng=1   ; weak pull-up, dly2 falls once dly passes the NMOS threshold
 XGd5    pull_b  peak_reset dly2 vdd vss sg13g2_nand2_1
 XGd6    pull    pull_b  vdd     vss     sg13g2_inv_1
