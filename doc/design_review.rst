@@ -124,7 +124,8 @@ that covers it. Cases R1 to R4 come from a second reading of the plan.
    * - 18
      - Ir moved by -33 % to +43 % over the corners with the first bias.
      - low
-     - New sink reference, Ir within 100 to 102 pA at the three corners.
+     - New sink reference; the startup bench (schematic) printed Ir of 100 to
+       102 pA at tt, ss_cold and ff_hot.
      - startup bench, ir_pa at every corner
    * - R1
      - A weak peak reset leaves a large peak on Ch, and rising charges hide
@@ -137,7 +138,9 @@ that covers it. Cases R1 to R4 come from a second reading of the plan.
      - The pole-zero cancellation rests on the Mz to Mf match, and no
        mismatch run covers it.
      - high
-     - Mf and Mz sized for 0.52 mV threshold sigma.
+     - Mf and Mz sized for an estimated threshold sigma of 0.52 mV; eight
+       seeds of the CSA bench at tt gave a 3-sigma Mz/Mf ratio error of
+       2.7 %, short of the 20-sample run.
      - mismatch run of the CSA and shaper, not yet written
    * - R3
      - The noise budget left out vcm.
