@@ -114,13 +114,14 @@ that covers it. Cases R1 to R4 come from a second reading of the plan.
      - A clocked 1 ms slow-ramp run costs 40 to 80 CPU minutes.
      - medium
      - The clock runs only from shortly before enable.
-     - slow-ramp calibration run, not yet written
+     - slowramp bench; its CPU time at tt (2 min 15 s) is in the README
    * - 17
      - Counting calibration from 90 % of a 1 ms ramp makes 300 cycles
        impossible.
      - medium
      - Power-up counted from the end of a slow ramp, where enable rises.
-     - slow-ramp calibration run, not yet written
+     - slowramp bench, cal_cycles at every corner (163.5 cycles at tt,
+       schematic)
    * - 18
      - Ir moved by -33 % to +43 % over the corners with the first bias.
      - low
@@ -151,4 +152,5 @@ that covers it. Cases R1 to R4 come from a second reading of the plan.
      - With a slow ramp the trim is found below the supply range.
      - medium
      - Enable tied high only for ramps ending before the settle count ends.
-     - slow-ramp calibration run, not yet written
+     - slowramp bench, error_mv and trim code after a 1 ms ramp at every
+       corner (1.21 mV at tt, 1.30 mV at ff_hot with 1.32 V, schematic)

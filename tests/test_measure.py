@@ -6,7 +6,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from measure import channel, linearity, loops, noise, rawfile, trim
+from measure import channel, linearity, loops, noise, rawfile, slowramp, trim
 
 CASES = pathlib.Path(__file__).parent / "cases"
 VDD = 1.2
@@ -170,6 +170,42 @@ def test_threshold_errors_keep_their_sign(before, after):
 def test_trip_outside_the_ramp_fails():
     with pytest.raises(rawfile.RawFileError):
         trim.threshold_error(synthetic_trim(0.0, 0.020), trim.TRIMMED)
+
+
+# synthetic slow-ramp run
+
+def synthetic_slow_ramp(done_at, offset, code=0b10000):
+    start, stop = slowramp.TRIMMED
+    time = np.concatenate([np.linspace(0, slowramp.RAMP_END, 101),
+                           np.linspace(slowramp.RAMP_END + 10e-9, stop + 0.5e-6, 6601)])
+    vdd = np.minimum(time / slowramp.RAMP_END, 1.0) * VDD
+    vsh = np.full_like(time, 0.150)
+    ramp = (time >= start) & (time <= stop)
+    vsh[ramp] += 0.015 + (time[ramp] - start) / (stop - start) * 0.030
+    comp = np.where(vsh > 0.180 + offset, VDD, 0.0)
+    data = {"time": time, "v(vdd)": vdd, "v(vsh)": vsh, "v(comp)": comp,
+            "v(bias_ok)": np.where(time > 0.9e-3, VDD, 0.0),
+            "v(cal_done)": np.where(time > done_at, VDD, 0.0)}
+    for bit in range(5):
+        data[f"v(trim{bit})"] = np.full_like(time, VDD * ((code >> bit) & 1))
+    return data
+
+
+def test_slow_ramp_counts_from_the_end_of_the_ramp():
+    figures = slowramp.evaluate(synthetic_slow_ramp(slowramp.RAMP_END + 16.35e-6, -0.0012))
+    assert figures["cal_cycles"] == pytest.approx(163.5, abs=0.5)
+    assert figures["trimmed_signed_mv"] == pytest.approx(-1.2, abs=0.2)
+    assert figures["end_code"] == 0
+
+
+def test_slow_ramp_end_code_is_reported():
+    figures = slowramp.evaluate(synthetic_slow_ramp(slowramp.RAMP_END + 16e-6, 0.0, code=31))
+    assert figures["end_code"] == 1
+
+
+def test_slow_ramp_without_calibration_fails():
+    with pytest.raises(rawfile.RawFileError):
+        slowramp.evaluate(synthetic_slow_ramp(2e-3, 0.0))
 
 
 # noise shares

@@ -33,6 +33,8 @@ The table below gives each row of the specification at the typical corner. Every
 | power | at most 0.4 mW | 0.239 mW | channel |
 | function_typical | 0 failed checks | 0 | channel |
 | startup | at most 5 us | 2.8 us | startup |
+| slow_ramp_calibration (project row) | at most 300 cycles from the end of a 1 ms ramp | 163.5 cycles | slowramp |
+| slow_ramp_threshold (project row) | at most 3 mV | 1.21 mV (trim code 16) | slowramp |
 | stability (csa, pole, filter, buffer) | at least 45 deg | 81, 50, 66, 90 deg | loops |
 | stability (peak) | at least 45 deg | -4.5 deg at 1.3 uA; at rest not readable | loops |
 
@@ -49,6 +51,7 @@ At the other two corners the design is not closed. The table below gives the row
 | calibration | 219.5 cycles | 218.5 cycles |
 | function | 10 failed checks | 9 failed checks |
 | startup | 3.5 us | 3.5 us |
+| slow_ramp_calibration, slow_ramp_threshold | 163.5 cycles, 0.49 mV | 163.5 cycles, 1.30 mV |
 | stability (csa, pole, filter, buffer) | 84, 61, 66, 91 deg | 80, 39, 67, 89 deg |
 
 The CSA settles only 20 to 60 us after a 1 us supply ramp, so at ss_cold the front end has not reached its rest when the charges come, and at ff_hot the peak detector holds small charges low. Both are listed in `signoff/pending`. Figure 1 (`doc/channel_tt.png`, from the channel bench at tt) shows vsh, held, flag and cal_done.
@@ -84,6 +87,7 @@ The table below gives the time of each bench at tt with one ngspice thread (wall
 | trim | 1 to 2 min a sample | about 4 min a sample |
 | loops | 1 min | 10 s |
 | startup | 1 min | 5 s |
+| slowramp | not estimated (a clocked 1 ms run: 40 to 80 min) | about 2.2 min |
 | model | 3 min | not built |
 
-The trim row runs 20 samples at tt, so it is the longest part of CI. `make test` runs the sign-off with one job per core; on 8 cores the whole `.ci/run` took about 25 minutes in a clean clone, of which the spec rows took 18 minutes, and ended SIGNOFF OPEN with every open item in `signoff/pending`.
+The slow-ramp bench ramps the supply over 1 ms and starts the clock five cycles before enable, which rises 2 us after the ramp; `signoff sim` took 2 min 16 s of wall time and 2 min 15 s of CPU at tt. The trim row runs 20 samples at tt, so it is the longest part of CI. `make test` runs the sign-off with one job per core; on 8 cores the whole `.ci/run` took about 25 minutes in a clean clone, of which the spec rows took 18 minutes, and ended SIGNOFF OPEN with every open item in `signoff/pending`.
