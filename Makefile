@@ -7,7 +7,7 @@ CONFIG      := signoff/lunex.toml
 VVP         := build/rtl/lunex_calib.vvp
 JOBS        := $(shell nproc)
 
-.PHONY: all rtl test pytest signoff channel clean
+.PHONY: all rtl test pytest signoff channel crossings clean
 
 all: rtl
 
@@ -33,6 +33,15 @@ signoff: rtl
 channel: rtl
 	signoff sim $(CONFIG) channel --corner tt
 	python3 -m measure.plot_channel build/signoff/lunex.sim.channel/spec/channel/tt/channel.raw doc/channel_tt.png
+
+# block benches at the crossing corners, outside CI
+CROSSINGS := ss_cold,ss_cold_bcs,ff_hot_low,ff_hot_wcs
+
+crossings: rtl
+	mkdir -p build
+	for bench in startup csa_tb shaper_tb discriminator_tb peak_detector_tb recovery; do \
+	  signoff sim sweeps/crossings.toml $$bench --corner $(CROSSINGS) -j 2; \
+	done 2>&1 | tee build/crossings.log
 
 clean:
 	rm -rf build

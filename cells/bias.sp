@@ -41,7 +41,8 @@ XMpd     vbp      vbp      vdd      vdd  sg13_lv_pmos  w=4u    l=2u   ng=1   ; u
 
 * reference string
 XMstr    vout_ref pcore    vdd      vdd  sg13_lv_pmos  w=24u   l=4u   ng=12  ; three copies of XMcp1, 3 uA
-XRstr1   vout_ref vcmraw   vss           rppd          w=1u    l=288u  b=0    ; 0.55 V to 0.35 V
+XRstr1a  vout_ref vtap     vss           rppd          w=1u    l=144u  b=0    ; 0.55 V to 0.45 V
+XRstr1b  vtap     vcmraw   vss           rppd          w=1u    l=144u  b=0    ; 0.45 V to 0.35 V
 XRstr2   vcmraw   vsink    vss           rppd          w=1u    l=390u  b=0    ; 0.35 V to 0.08 V
 XRstr3   vsink    vss      vss           rppd          w=1u    l=115u  b=0    ; 0.08 V sink source level
 
@@ -139,17 +140,19 @@ XMdn     detect   ncore    rdet     vss  sg13_lv_nmos  w=8u    l=2u   ng=8   ; s
 XRdet    rdet     vss      vss           rppd          w=1u    l=600u  b=0    ; core resistor / 0.7
 
 * supply detector
-* vout_ref is PTAT and the source-gate voltage falls with temperature, so the
-* supply threshold stays near 1.0 V.
-XMvp     vdetect  vout_ref vdd      vdd  sg13_lv_pmos  w=4u    l=2u   ng=1   ; unit PMOS at VDD - vout_ref
+* The PMOS gate sits on the string tap halfway between vout_ref and vcmraw. The
+* tap's PTAT rise across the corners cancels most of the fall of the PMOS
+* source-gate voltage, and the threshold stays between 0.94 and 1.01 V. On
+* vout_ref it reached 1.14 V at ff, 70 C and never released at 1.08 V.
+XMvp     vdetect  vtap     vdd      vdd  sg13_lv_pmos  w=4u    l=2u   ng=1   ; unit PMOS at VDD - vtap
 XMvn     vdetect  ncore    vss      vss  sg13_lv_nmos  w=2.5u  l=2u   ng=2   ; 2.5 uA puts the threshold near 1.0 V
 
 * release delay
 * The delay outlasts the settling of every output, so the vcm filter bypass
-* opens only after vcm has settled. Its current is a unit of the sink reference
-* divider, which moves little across the corners.
+* opens only after vcm has settled. Its current is a copy of the core current.
+* The sink reference divider spread the delay 2.7 times over the crossings.
 XGok     okb      detect   vdetect  vdd  vss  sg13g2_nand2_1
-XMdc     dlysrc   vtout    vdd      vdd  sg13_lv_pmos  w=1u    l=4u   ng=1   ; one divider unit, 50 nA
+XMdc     dlysrc   pcore    vdd      vdd  sg13_lv_pmos  w=0.5u  l=5u   ng=1   ; core copy at 1/20, 50 nA
 XMds     delay    okb      dlysrc   vdd  sg13_lv_pmos  w=0.5u  l=0.5u ng=1   ; charge switch
 XMdd     delay    okb      vss      vss  sg13_lv_nmos  w=0.5u  l=0.5u ng=1   ; fast reset
 XCdly    delay    vss                cap_cmim       w=20u   l=20u          ; 0.6 pF, about 7 us to the inverter threshold
