@@ -42,6 +42,7 @@ crossings: rtl
 	for bench in startup csa_tb shaper_tb discriminator_tb peak_detector_tb recovery; do \
 	  signoff sim sweeps/crossings.toml $$bench --corner $(CROSSINGS) -j 2; \
 	done 2>&1 | tee build/crossings.log
+	signoff sim sweeps/crossings.toml leakage --corner tt --at ileak=10p,100p,250p,1n -j 2 2>&1 | tee -a build/crossings.log
 
 clean:
 	rm -rf build
