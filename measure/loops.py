@@ -7,6 +7,8 @@ import re
 import subprocess
 import sys
 
+from measure import rawfile
+
 # Each loop is opened at the gate of the amplifier input that closes it. The
 # gate is moved to a new port driven through a large capacitor, and the
 # opened net reaches it through a large inductor, so the operating point is
@@ -202,6 +204,62 @@ def run(folder, name, text):
     return log
 
 
+# The operating point is seeded from the end of a power-up transient of the
+# closed loop. At ss_cold gmin and source stepping fail on the bias core, and
+# the fallback transient point of ngspice gave false loop gains.
+SEED_CONTROL = """.control
+tran 100n 30u 29.9u uic
+set filetype=ascii
+write seed.raw all
+.endc
+.end
+"""
+
+
+def seed_deck(text):
+    """The deck with its loop closed, a supply ramp and a transient in place of the AC run."""
+    lines = []
+    for line in text.split("\n"):
+        words = line.split()
+        if words[:1] == ["Vdd"]:
+            line = "Vdd     vdd      0        PWL(0 0 1u {vdd})"
+        elif words[:1] == ["Lopen"]:
+            line = "Vopen   net_open gate_open 0"
+        elif words[:1] in (["Copen"], ["Vdrive"]):
+            continue
+        elif words[:1] == [".control"]:
+            break
+        lines.append(line)
+    return "\n".join(lines) + "\n" + SEED_CONTROL
+
+
+def node_voltages(path):
+    """Node voltages at the last point of an ASCII raw file, named as ngspice prints them."""
+    data = rawfile.read(path)
+    lines = open(path, encoding="ascii").read().split("\n")
+    start = lines.index("Variables:") + 1
+    count = len(data)
+    voltages = {}
+    for line in lines[start:start + count]:
+        words = line.split()
+        if len(words) >= 3 and words[2] == "voltage" and "#" not in words[1]:
+            name = words[1].lower()
+            voltages[name[2:-1] if name.startswith("v(") else name] = float(data[name][-1])
+    if not voltages:
+        raise LoopError(f"no node voltages in {path}")
+    return voltages
+
+
+def seeded(folder, name, text, seeds, key):
+    """The deck with a nodeset line for every node; decks that close to the same circuit share a seed."""
+    if key not in seeds:
+        run(folder, f"{name}_seed", seed_deck(text))
+        seeds[key] = node_voltages(os.path.join(folder, "seed.raw"))
+    voltages = seeds[key]
+    nodeset = "\n".join(f".nodeset v({node})={value:.6g}" for node, value in sorted(voltages.items()))
+    return text.replace(".control\n", nodeset + "\n.control\n", 1)
+
+
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     header = os.environ["SIGNOFF_HEADER"]
@@ -210,10 +268,11 @@ def main():
     spiceinit(folder)
     runs = [(loop, loop, 0.0, "0") for loop in ["csa", "pole", "filter", "buffer"]]
     runs += [("peak", f"peak_{point}", load, reset) for point, load, reset in PEAK_POINTS]
-    margins, misses = {}, []
+    margins, misses, seeds = {}, [], {}
     for loop, name, load, reset in runs:
         text = deck(header, netlist, loop, load, reset).replace("{netlist}", netlist_path)
-        log = run(folder, name, text)
+        key = (LOOPS[loop][0] == "peak_detector", load, reset)
+        log = run(folder, name, seeded(folder, name, text, seeds, key))
         try:
             margin = margin_of(log)
         except LoopError as error:
