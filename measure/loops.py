@@ -153,7 +153,7 @@ let mag = db(gain)
 let phase = 180 * cph(gain) / pi
 meas ac crossing when mag=0 fall=1
 meas ac phase_cross find phase at=crossing
-meas ac phase_low find phase at=1e3
+meas ac phase_low find phase at=10
 echo "phase_cross_deg = $&phase_cross"
 echo "phase_low_deg = $&phase_low"
 .endc
@@ -208,7 +208,7 @@ def run(folder, name, text):
 # closed loop. At ss_cold gmin and source stepping fail on the bias core, and
 # the fallback transient point of ngspice gave false loop gains.
 SEED_CONTROL = """.control
-tran 100n 30u 29.9u uic
+tran 100n 60u 59.9u uic
 set filetype=ascii
 write seed.raw all
 .endc

@@ -43,7 +43,11 @@ Xcount  count    comp     vdd  0    sg13g2_buf_1
 Cadc    held     0        5p
 Cwvsh   vsh      0        20f
 
+* Where gmin and source stepping fail (ss_cold), the operating point comes
+* from a 60 us transient at constant supply, long enough for the CSA's reset
+* loop to settle. The default 10 us leaves the CSA off its rest.
 .control
+optran 1 1 1 100n 60u 0
 save v(vsh)
 tran 5n 39u 0 5n
 

@@ -44,7 +44,11 @@ Cwvsh   vsh      0        20f
 * The noise of a clocked or switched circuit is not modelled in transient, so
 * the charge gain comes from a transient pulse and the noise from .noise at the
 * operating point. Devices that switch during a pulse are static here.
+* Where gmin and source stepping fail (ss_cold), the operating point comes
+* from a 60 us transient at constant supply, long enough for the CSA's reset
+* loop to settle. The default 10 us leaves the CSA off its rest.
 .control
+optran 1 1 1 100n 60u 0
 save v(vsh)
 tran 5n 14u 0 5n
 meas tran base avg v(vsh) from=9u to=9.95u

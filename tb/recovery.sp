@@ -38,7 +38,11 @@ Xcount  count    comp     vdd  0    sg13g2_buf_1
 Cadc    held     0        5p
 Cwvsh   vsh      0        20f
 
+* Where gmin and source stepping fail (ss_cold), the operating point comes
+* from a 60 us transient at constant supply, long enough for the CSA's reset
+* loop to settle. The default 10 us leaves the CSA off its rest.
 .control
+optran 1 1 1 100n 60u 0
 save v(vsh)
 tran 5n 25u 0 5n
 meas tran base avg v(vsh) from=9u to=9.95u

@@ -2,17 +2,55 @@
 
 ## What holds now
 
-The cell is unchanged. It does not settle within the power-up targets at any corner, and the recovery run fails at ss_cold. The power-up bench (a 1 us supply ramp with the bias block, the detector model and the loads of the recovery run) takes the final values from 58 to 60 us and prints the last exit from a band of 3 mV (out, vgf, ir) or 0.1 nA (iz), counted from the start of the ramp. For the present cell the values at 60 us are not yet final, so its figures below show only the size of the error.
+The cell now carries the start phase of the fifth round with the committed replica (XMr w=2u l=18u, 50 fF on ir), a smaller, clamped placement mirror, and a pull-down on the placement tail source (see the note on the operating point). The power-up bench (a 1 us supply ramp with the bias block, the detector model and the loads of the recovery run) takes the final values from 58 to 60 us and prints the last exit from a band of 3 mV (out, vgf, ir) or 0.1 nA (iz), counted from the start of the ramp, and the errors at 12 us.
 
-| Run | Corner | out at 12 us | vgf at 12 us | ir at 12 us | iz at 12 us |
-|---|---|---|---|---|---|
-| power-up, present cell | tt | +74 mV | +158 mV | +88 mV | -1.8 nA |
-| power-up, present cell | ff_hot | -73 mV | -35 mV | +104 mV | -0.24 nA |
-| power-up, present cell | ss_cold | +137 mV | +353 mV | +83 mV | -3.7 nA |
+| Corner | out | vgf | ir | iz | out error at 12 us | iz error at 12 us |
+|---|---|---|---|---|---|---|
+| tt | 13.4 us | 17.7 us | 8.4 us | 11.1 us | +6.2 mV | -0.01 nA |
+| ss_cold | 26.1 us | 26.7 us | 12.7 us | 20.8 us | +7.7 mV | +0.54 nA |
+| ff_hot | 18.6 us | 23.9 us | 12.5 us | 11.9 us | +32.7 mV | +0.09 nA |
 
-In all three runs ir is charged to about 0.1 V above its final value during the ramp and falls at the 100 pA of the sink, so vgr and vgf stay displaced and the output drifts with them. The recovery run gives 0.12 % settling and 0.33 % undershoot at tt. At ss_cold its operating point fails, the transient start leaves the block unsettled when the charge arrives at 10 us, and it gives 13.1 % and 21.0 %.
+The target of out within 3 mV and iz within 0.1 nA by about 13 us from the start of the ramp is met for iz at tt and ff_hot and nearly for out at tt. It is not met for out at ss_cold and ff_hot, nor for iz at ss_cold, where the start phase ends near 12.5 us because both timers run on the slow ss currents.
 
-## Fifth round (not in the cell)
+| Recovery run | settle_pct | undershoot_pct | Operating point |
+|---|---|---|---|
+| tt | 0.47 | 0.37 | converges by source stepping |
+| ss_cold | 0.42 | 1.04 | transient start |
+| ff_hot | 0.13 | 0.33 | converges by source stepping |
+
+These recovery figures are with the bias block, peak detector and shaper committed after the sixth round. With the cells of the sixth round they were 0.52 and 0.17 % at tt, 0.48 and 0.62 % at ss_cold and 0.20 and 0.05 % at ff_hot, so the undershoot at ss_cold now exceeds 1 %. The committed cell gives 12.0 and 19.1 % at ss_cold with the present cells. The csa bench at tt printed 36.53 mV/fC at 1 fC, 36.76 mV/fC at 4 fC, 39.7 uA, a reset time constant of 6.6 us and a pole-zero ratio of 19.49 in the sixth round (not rerun, the cell is unchanged). The noise bench at tt prints enc_e = 94.2 at a peaking time of 545 ns.
+
+| Loops bench | csa | pole | filter |
+|---|---|---|---|
+| tt | 78.0 deg | 71.5 deg | 66.8 deg |
+| ff_hot | 77.1 deg | 65.8 deg | 69.3 deg |
+| ss_cold | 80.3 deg | no operating point | not run |
+
+The operating point at ss_cold is described in the note on the operating point.
+
+## Seventh round
+
+The cell is unchanged by this round. Copies of the input leakage on ir, described in the note on the leakage copy, place out at vout_ref at ff_hot but slow the replica loop and overcompensate at tt. A swapped placement tail stack fixes the ss_cold pole deck but costs the power-up settling, and a resistor gate feed does not fix the operating point, as described in the note on the operating point. The ss_cold start phase still ends near 12.5 us.
+
+## Sixth round
+
+Three variants were run on the fifth-round candidate. The settling times are counted from the start of the ramp.
+
+| Variant | Corner | out | iz | out error at 12 us |
+|---|---|---|---|---|
+| fifth round as left | tt | 22.7 us | 15.0 us | +18.3 mV |
+| plus a vgr to vgf short until late falls | tt | 20.9 us | 15.0 us | +17.5 mV |
+| plus a vgr to vgf short until late falls | ff_hot | 56 us | 47 us | +83 mV |
+| small mirror with a gate clamp (w=1u l=9u XMr, 10 fF) | tt | 17.8 us | 14.2 us | +7.5 mV |
+| small mirror with a gate clamp (w=1u l=9u XMr, 10 fF) | ss_cold | 21.5 us | 12.9 us | +6.1 mV |
+| small mirror with a gate clamp (w=1u l=9u XMr, 10 fF) | ff_hot | 32.2 us | 11.9 us | +48.6 mV |
+| small mirror with a gate clamp, committed XMr and 50 fF (now in the cell) | all | see the table above | | |
+
+The short from vgr to vgf put the reset gate load on the replica amplifier, and at ff_hot ir latched near 0.78 V after the hold was released, so it was dropped. Most of the lift of out at tt came from the placement mirror, as described in the note on the placement mirror. With the short replica device and 10 fF the recovery run gave 0.63 % at tt and 1.21 % at ss_cold, so the committed replica was put back.
+
+Two errors remain. At tt the placement holds out about 4 mV above vout_ref, against a final value 1.6 mV below it. At ff_hot the final out is 17 mV below vout_ref, because about 37 pA of gate leakage of XM1 and 10 pA from XMu enter the input, so XMf carries 53 pA against the 100 pA of XMr, and out returns from the placement with a reset time constant of about 12 us. A leakage copy of the same devices on ir, or a comparison that does not rely on vout_ref, is needed there. A stage that fades earlier (XMxg 40 um long) gave 16.5 us at tt but +63 mV at 12 us at ff_hot, because the tail then still fades when late falls.
+
+## Fifth round
 
 The candidate adds a start phase with two timers, both discharged or charged by one bias unit so that they start only once the bias is up. The first (0.15 pF, about 4.5 us at tt) holds ir at vcm through a small NMOS switch until the replica amplifier is biased, which removes the overcharge of the ramp. The replica device is XMr at w=1u l=9u with 10 fF on ir, as described in the note on the replica capacitor. The second (0.26 pF charged by a vbp-biased PMOS, 9 to 11 us) shorts the vbn and vbp filters and enables a 50 nA PMOS-pair stage that places out at vout_ref by driving the input directly. There is no switch in the input path. The stage tail fades as the timer node rises, and only then is the stage shut off, as described in the notes on the placement pair, its leakage and its release.
 
