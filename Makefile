@@ -34,15 +34,18 @@ channel: rtl
 	signoff sim $(CONFIG) channel --corner tt
 	python3 -m measure.plot_channel build/signoff/lunex.sim.channel/spec/channel/tt/channel.raw doc/channel_tt.png
 
-# block benches at the crossing corners, outside CI
+# block benches at the crossing corners and the leakage run, outside CI;
+# a missed row is printed and the target fails after the last bench
 CROSSINGS := ss_cold,ss_cold_bcs,ff_hot_low,ff_hot_wcs
 
 crossings: rtl
 	mkdir -p build
+	status=0; \
 	for bench in startup csa_tb shaper_tb discriminator_tb peak_detector_tb recovery; do \
-	  signoff sim sweeps/crossings.toml $$bench --corner $(CROSSINGS) -j 2; \
-	done 2>&1 | tee build/crossings.log
-	signoff sim sweeps/crossings.toml leakage --corner tt --at ileak=10p,100p,250p,1n -j 2 2>&1 | tee -a build/crossings.log
+	  signoff sim sweeps/crossings.toml $$bench --corner $(CROSSINGS) -j 2 || status=1; \
+	done; \
+	signoff sim sweeps/crossings.toml leakage --corner tt --at ileak=10p,100p,250p,1n -j 2 || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build
