@@ -44,8 +44,9 @@ that covers it. Cases R1 to R4 come from a second reading of the plan.
      - high
      - A 20 Ir sink at the shaper input; amplitudes referred to the measured
        baseline.
-     - channel bench (held referred to the empty reset); leakage crossing
-       run not yet made
+     - channel bench (held referred to the empty reset); leakage run at
+       10 pA to 1 nA in the crossing record (55 mV pedestal at 1 nA, the
+       front end stops at 10 pA)
    * - 5
      - A peak detector reset to ground overshoots through the buffer at
        release.
@@ -69,7 +70,8 @@ that covers it. Cases R1 to R4 come from a second reading of the plan.
        PMOS input range.
      - medium
      - vbl lowered to 0.15 V.
-     - crossing run, not yet made
+     - crossing record, shaper bench at ss, 0 C, 1.08 V with bcs passives
+       (84.1 mV/fC, INL 0.04 %)
    * - 9
      - A small C2 makes the filter resistors add 60 to 100 e-.
      - medium
@@ -78,8 +80,10 @@ that covers it. Cases R1 to R4 come from a second reading of the plan.
    * - 10
      - A minimum-size reset device leaks the whole droop budget at ff_hot.
      - low
-     - Long-channel switches on Ch.
-     - peak detector bench at ff_hot, not yet run
+     - Long-channel switches on Ch; in hold the tracker and the sink are
+       parked on held.
+     - peak detector bench, droop_mv at every corner (at most 0.09 mV in
+       2 us, schematic)
    * - 11
      - The tracker is cut off at rest, so small peaks are held far too low.
      - high

@@ -204,9 +204,16 @@ def run(folder, name, text):
     return log
 
 
-# The operating point is seeded from the end of a power-up transient of the
-# closed loop. At ss_cold gmin and source stepping fail on the bias core, and
-# the fallback transient point of ngspice gave false loop gains.
+# The transient fallback of ngspice gives no DC point and gave false loop
+# gains at ss_cold, where gmin and source stepping fail on the bias core. A run
+# that needed it is repeated with its operating point seeded from the end of a
+# power-up transient of the closed loop.
+TRANSIENT_POINT = "Transient op started"
+
+# A peak reset late in the seed clears whatever the peak detector caught of
+# the power-up, as its found state decays over tens of microseconds.
+SEED_RESET = "PWL(0 0 45u 0 45.001u {vdd} 46u {vdd} 46.001u 0)"
+
 SEED_CONTROL = """.control
 tran 100n 60u 59.9u uic
 set filetype=ascii
@@ -227,6 +234,11 @@ def seed_deck(text):
             line = "Vopen   net_open gate_open 0"
         elif words[:1] in (["Copen"], ["Vdrive"]):
             continue
+        elif words[:1] == ["Xpeak"]:
+            line = line.replace(" lo held ", " pr_seed held ")
+            lines.append(f"Vprs    pr_seed  0        {SEED_RESET}")
+        elif words[:2] == ["Vpr", "pr_s"] and words[-1] == "0":
+            line = f"Vpr     pr_s     0        {SEED_RESET}"
         elif words[:1] == [".control"]:
             break
         lines.append(line)
@@ -242,7 +254,7 @@ def node_voltages(path):
     voltages = {}
     for line in lines[start:start + count]:
         words = line.split()
-        if len(words) >= 3 and words[2] == "voltage" and "#" not in words[1]:
+        if len(words) >= 3 and words[2] == "voltage" and "#" not in words[1] and "pr_seed" not in words[1]:
             name = words[1].lower()
             voltages[name[2:-1] if name.startswith("v(") else name] = float(data[name][-1])
     if not voltages:
@@ -272,12 +284,20 @@ def main():
     for loop, name, load, reset in runs:
         text = deck(header, netlist, loop, load, reset).replace("{netlist}", netlist_path)
         key = (LOOPS[loop][0] == "peak_detector", load, reset)
-        log = run(folder, name, seeded(folder, name, text, seeds, key))
         try:
+            log = run(folder, name, text)
+            if TRANSIENT_POINT in log:
+                raise LoopError("operating point from the transient fallback of ngspice")
             margin = margin_of(log)
-        except LoopError as error:
-            misses.append(f"{name}: {error}")
-            continue
+        except LoopError as first:
+            log = run(folder, name, seeded(folder, name, text, seeds, key))
+            try:
+                if TRANSIENT_POINT in log:
+                    raise LoopError("operating point from the transient fallback of ngspice")
+                margin = margin_of(log)
+            except LoopError as error:
+                misses.append(f"{name}: {first}; seeded: {error}")
+                continue
         if loop == "peak":
             print(f"pm_{name}_deg = {margin:.4g}")
         margins.setdefault(loop, []).append(margin)

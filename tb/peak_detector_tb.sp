@@ -298,11 +298,6 @@ meas tran vp5 max v(vsh) from=24u to=26u
 meas tran h5 find v(held) at=26.5u
 meas tran d5a find v(held) at=24.9u
 meas tran d5b find v(held) at=26.9u
-meas tran c1 find v(held) at=18.0u
-meas tran c2 find v(held) at=18.49u
-meas tran c0 find v(vsh) at=18.49u
-let clear_half_mv = (c1 - c0) * 1e3
-let clear_end_mv = (c2 - c0) * 1e3
 let rest_error_mv = (held0 - rest) * 1e3
 let e1 = (h1 - vp1) * 1e3
 let e2 = (h2 - vp2) * 1e3
@@ -317,8 +312,6 @@ echo "error_4fc_mv = $&e3"
 echo "error_1fc_after_4fc_mv = $&e4"
 echo "error_2fc_mv = $&e5"
 echo "droop_mv = $&droop_mv"
-echo "clear_half_mv = $&clear_half_mv"
-echo "clear_end_mv = $&clear_end_mv"
 set filetype=ascii
 write peak_tb.raw v(vsh) v(held) v(xdut.hold) v(xdut.gate) v(xdut.first) v(xdut.preset) v(xdut.fpreset) v(xdut.left) v(xdut.pull_b)
 .endc

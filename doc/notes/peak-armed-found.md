@@ -1,5 +1,7 @@
 # Peak detector: found gate armed by the pulse
 
+This round was not adopted. Two later rounds, in the notes on the cold operating point, the held error and the found kick, made this version the cell.
+
 The guarded version (tracker and rest sink on Ch through switches whose far sides are parked on held in hold) was taken up again with three changes. First, found is a combination of blanking, tracker-off sense and an arm node, with no latch. The arm node is a 150 fF capacitor charged when a copy of the tracker current exceeds 1.5 times the rest current, cleared by the blanking and discharged by an 8 nA vbn sink. At DC the arm node therefore sits at ground and found is low, so Ch is held by the closed loop. Second, in hold the gate of XM1 moves from vsh to held and the first-stage output is pulled to ground. The input pair then stays at the operating point it had at the peak, so Ch no longer follows the tail as vsh falls. Third, the tracker-off threshold was raised to 0.75 times the rest current, so found rises sooner after the peak.
 
 The block testbench ran without a shunt at every corner and gave the figures below (mV, held minus the vsh peak).
