@@ -80,10 +80,10 @@ that covers it. Cases R1 to R4 come from a second reading of the plan.
    * - 10
      - A minimum-size reset device leaks the whole droop budget at ff_hot.
      - low
-     - Long-channel switches on Ch; in hold the tracker and the sink are
-       parked on held.
-     - peak detector bench, droop_mv at every corner (at most 0.09 mV in
-       2 us, schematic)
+     - Long-channel switches on Ch.
+     - peak detector bench, droop_mv; the latch cell droops 0.6 to 3.3 mV/us
+       against 0.3 mV in 2 us (listed as pending); the armed version, not
+       kept, drooped at most 0.27 mV
    * - 11
      - The tracker is cut off at rest, so small peaks are held far too low.
      - high
@@ -108,7 +108,9 @@ that covers it. Cases R1 to R4 come from a second reading of the plan.
        slow.
      - high
      - Rest current switched off after the peak; strong reset path.
-     - loops bench at rest, full slope and reset; peak detector bench
+     - loops bench at rest, full slope and reset (latch cell, schematic:
+       47, -4.5 and 107 deg at tt; the full-slope margin is pending);
+       peak detector bench
    * - 15
      - The vref2 divider on the filtered vcm sags it by 0.2 V.
      - high
