@@ -19,42 +19,44 @@ The channel is built from the blocks below. Each analog block is one hand-writte
 
 ## 2 Results at typical
 
-The table below gives each row of the specification at the typical corner. Every figure comes from the schematic (no block is drawn yet), from `signoff sim signoff/lunex.toml BENCH --corner tt` on the committed cells. Rows that are not met, and every part not yet built, are listed in `signoff/pending`, which CI prints.
+The table below gives each row of the specification at the typical corner. Every figure comes from the schematic (no block is drawn yet), from `signoff sim signoff/lunex.toml BENCH --corner tt` on the committed cells, except where the CI run is named. Rows that are not met, and every part not yet built, are listed in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt figure | Bench |
 |---|---|---|---|
-| gain | 63.75 to 86.25 mV/fC | 73.1 mV/fC | linearity |
-| inl | at most 1 % | 0.39 % | linearity |
-| enc | at most 120 e- | 95 e- (peaking 536 ns) | noise |
-| recovery | at most 1 % at 3 us | 0.51 % | recovery |
+| gain | 63.75 to 86.25 mV/fC | 73.8 mV/fC | linearity |
+| inl | at most 1 % | 0.30 % | linearity |
+| enc | at most 120 e- | 94.0 e- (peaking 545 ns) | noise |
+| recovery | at most 1 % at 3 us | 0.49 % | recovery |
 | undershoot | at most 1 % | 0.17 % | recovery |
-| threshold | at most 3 mV after trim | 1.37 mV, worst of 20 fixed-seed samples (untrimmed 0.1 to 14.0 mV, no end code) | trim |
-| calibration | at most 300 cycles | 214.5 cycles | channel |
+| threshold | at most 3 mV after trim | THRESHOLD_TT | trim |
+| calibration | at most 300 cycles | 212.5 cycles | channel |
 | power | at most 0.4 mW | 0.239 mW | channel |
 | function_typical | 0 failed checks | 0 | channel |
 | startup | at most 5 us | 2.8 us | startup |
+| stability (csa, pole, filter, buffer) | at least 45 deg | 77.8, 71.4, 65.4, 90.4 deg | loops |
+| stability (peak) | at least 45 deg | -4.5 deg at 1.3 uA, 47 deg at rest, 107 deg in reset | loops |
 | slow_ramp_calibration (project row) | at most 300 cycles from the end of a 1 ms ramp | 163.5 cycles | slowramp |
 | slow_ramp_threshold (project row) | at most 3 mV | 1.21 mV (trim code 16) | slowramp |
-| stability (csa, pole, filter, buffer) | at least 45 deg | 81, 50, 66, 90 deg | loops |
-| stability (peak) | at least 45 deg | -4.5 deg at 1.3 uA; at rest not readable | loops |
+| mismatch_undershoot, _recovery, _inl (project rows) | at most 1 % each, 20 fixed-seed samples | MISMATCH_TT | mismatch |
 
-The channel bench held 19.9, 71.0, 142.8, 288.7 and 68.2 mV for 0.25, 1, 2, 4 and 1 fC. The noise bench prints the share of each main source in electrons: leakage 19, Mf 25, Rf1 34, CSA pair 35, filter resistors 31, bias block (vcm and vcmb) 48. The bias share is over its budget of 20 e-, because the vcmb buffer's noise reaches vsh inside the shaper band.
+The channel bench held 19.5, 71.1, 143.4, 290.8 and 68.3 mV for 0.25, 1, 2, 4 and 1 fC. The noise bench prints the share of each main source in electrons: leakage 19, Mf 25, Rf1 34, CSA pair 34, filter resistors 30, bias block (vcm and vcmb) 46. The bias share is over its budget of 20 e-, because the vcmb buffer's noise reaches vsh inside the shaper band.
 
 At the other two corners the design is not closed. The table below gives the rows that were run there (schematic, `signoff sim ... --corner`).
 
 | Row | ss_cold | ff_hot |
 |---|---|---|
-| gain | 45.9 mV/fC | 75.0 mV/fC |
-| inl | 14.0 % | 9.0 % |
-| enc | no operating point | 105 e- |
-| recovery, undershoot | no operating point | 0.17 %, 0.05 % |
-| calibration | 219.5 cycles | 218.5 cycles |
-| function | 10 failed checks | 9 failed checks |
+| gain | 67.9 mV/fC | 81.4 mV/fC |
+| inl | 1.43 % | 0.59 % |
+| enc | 94.8 e- | 94.2 e- |
+| recovery, undershoot | 0.32 %, 0.35 % | 0.18 %, 0.05 % |
+| calibration | 237.5 cycles | 190.5 cycles |
+| function | 3 failed checks | 3 failed checks |
 | startup | 3.5 us | 3.5 us |
+| stability (csa, pole, filter, buffer) | 80.4, 73.8, 65.6, 91.1 deg | 76.9, 64.9, 67.6, 89.0 deg |
+| stability (peak) | 73.4 deg at 1.3 uA, rest not readable | -12.7 deg at 1.3 uA |
 | slow_ramp_calibration, slow_ramp_threshold | 163.5 cycles, 0.49 mV | 163.5 cycles, 1.30 mV |
-| stability (csa, pole, filter, buffer) | 84, 61, 66, 91 deg | 80, 39, 67, 89 deg |
 
-The CSA settles only 20 to 60 us after a 1 us supply ramp, so at ss_cold the front end has not reached its rest when the charges come, and at ff_hot the peak detector holds small charges low. Both are listed in `signoff/pending`. Figure 1 (`doc/channel_tt.png`, from the channel bench at tt) shows vsh, held, flag and cal_done.
+The remaining misses at the corners come from the peak detector. At ss_cold it holds 0.25 to 2 fC peaks 3 to 20 % low, and calibration ends just after the first peak reset because bias_ok comes 9.3 us after the supply. At ff_hot the empty reset leaves held 7 mV above the vsh rest and its tracking loop has a negative margin. Three reworks of the peak detector fixed its margin and droop but failed the whole channel, as the notes describe. The crossing runs and the leakage run are in `doc/crossings.md`. Figure 1 (`doc/channel_tt.png`, from the channel bench at tt) shows vsh, held, flag and cal_done.
 
 ## 3 Tools
 
@@ -80,14 +82,17 @@ The table below gives the time of each bench at tt with one ngspice thread (wall
 
 | Bench | Estimate | Measured |
 |---|---|---|
-| channel | 3 to 8 min | about 9 min |
+| channel | 3 to 8 min | about 10 min |
 | linearity | 3 to 6 min | about 9 min |
 | noise | 1 min | 20 s |
 | recovery | 1 min | 25 s |
 | trim | 1 to 2 min a sample | about 4 min a sample |
-| loops | 1 min | 10 s |
+| loops | 1 min | 2.5 to 4 min (a seeded rerun of each deck whose operating point needs it) |
 | startup | 1 min | 5 s |
-| slowramp | not estimated (a clocked 1 ms run: 40 to 80 min) | about 2.2 min |
+| slowramp | not estimated (a clocked 1 ms run: 40 to 80 min) | 2 min 15 s of CPU |
+| mismatch | not estimated | about 30 s a sample, 20 samples |
 | model | 3 min | not built |
 
-The slow-ramp bench ramps the supply over 1 ms and starts the clock five cycles before enable, which rises 2 us after the ramp; `signoff sim` took 2 min 16 s of wall time and 2 min 15 s of CPU at tt. The trim row runs 20 samples at tt, so it is the longest part of CI. `make test` runs the sign-off with one job per core; on 8 cores the whole `.ci/run` took about 25 minutes in a clean clone, of which the spec rows took 18 minutes, and ended SIGNOFF OPEN with every open item in `signoff/pending`.
+The slow-ramp bench ramps the supply over 1 ms and starts the clock five cycles before enable, which rises 2 us after the ramp. The trim row runs 20 samples at tt, so it is the longest part of CI. `make test` runs the sign-off with one job per core; CI_TIME
+
+`make crossings` runs the block benches at the crossing corners and the leakage run outside CI; its record is `doc/crossings.md`.
