@@ -148,8 +148,9 @@ that covers it. Cases R1 to R4 come from a second reading of the plan.
      - Mf and Mz sized for an estimated threshold sigma of 0.52 mV; eight
        seeds of the CSA bench at tt gave a 3-sigma Mz/Mf ratio error of
        2.7 %.
-     - mismatch bench, 20 fixed-seed samples at tt (schematic): worst
-       undershoot 0.23 %, recovery 0.85 %, INL 0.20 %
+     - mismatch bench, 20 fixed-seed samples at tt (schematic, CI run):
+       worst undershoot 0.29 %, recovery 1.07 % at one sample (listed as
+       pending), INL 0.29 %
    * - R3
      - The noise budget left out vcm.
      - high
