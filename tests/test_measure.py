@@ -1,21 +1,45 @@
 # ------------------------------------------------------------------------------
 # test_measure.py  known-answer tests of the measurement code
 # ------------------------------------------------------------------------------
-import pathlib
-
 import numpy as np
 import pytest
 
 from measure import channel, linearity, loops, noise, rawfile, slowramp, trim
 
-CASES = pathlib.Path(__file__).parent / "cases"
 VDD = 1.2
 
 
 # raw files
+# The reader tests write their inputs in the layout of an ngspice 45 ASCII raw
+# file: an RC step with one voltage source, then three damaged copies.
 
-def test_reads_ngspice_ascii_raw():
-    data = rawfile.read(CASES / "rc_step.raw")
+def ngspice_raw(points=65):
+    time = np.linspace(0, 1e-9, points)
+    a = np.minimum(time / 1e-10, 1.0)
+    b = 1 - np.exp(-time / 2e-10)
+    current = -(a - b) / 1e3
+    out = ["Title: raw test", "Date: (removed)", "Command: ngspice-45", "Plotname: Transient Analysis",
+           "Flags: real", "No. Variables: 4", f"No. Points: {points}", "Variables:",
+           "\t0\ttime\ttime", "\t1\tv(a)\tvoltage", "\t2\tv(b)\tvoltage", "\t3\ti(v1)\tcurrent", "Values:"]
+    for index in range(points):
+        out.append(f" {index}\t{time[index]:.15e}")
+        out += [f"\t{wave[index]:.15e}" for wave in (a, b, current)]
+        out.append("")
+    return "\n".join(out) + "\n"
+
+
+def damaged(text, kind):
+    if kind == "garbled_number":
+        return text.replace("1.000000000000000e+00", "1.0000x0000000000e+00", 1)
+    if kind == "truncated":
+        return text[:len(text) // 2]
+    return text[:text.index("Values:")]
+
+
+def test_reads_ngspice_ascii_raw(tmp_path):
+    path = tmp_path / "rc_step.raw"
+    path.write_text(ngspice_raw())
+    data = rawfile.read(path)
     assert set(data) == {"time", "v(a)", "v(b)", "i(v1)"}
     assert data["v(a)"].max() == pytest.approx(1.0)
     assert np.all(np.diff(data["time"]) >= 0)
@@ -26,10 +50,12 @@ def test_missing_raw_fails(tmp_path):
         rawfile.read(tmp_path / "absent.raw")
 
 
-@pytest.mark.parametrize("name", ["garbled_number.raw", "truncated.raw", "no_values.raw"])
-def test_garbled_raw_fails(name):
+@pytest.mark.parametrize("kind", ["garbled_number", "truncated", "no_values"])
+def test_garbled_raw_fails(tmp_path, kind):
+    path = tmp_path / f"{kind}.raw"
+    path.write_text(damaged(ngspice_raw(), kind))
     with pytest.raises(rawfile.RawFileError):
-        rawfile.read(CASES / name)
+        rawfile.read(path)
 
 
 def test_window_outside_run_fails():
