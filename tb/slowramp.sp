@@ -5,6 +5,7 @@ lunex calibration after a slow supply ramp
 .include ../cells/bias.sp
 .include ../cells/shaper.sp
 .include ../cells/discriminator.sp
+.include ../cells/peak_detector.sp
 .include ../cells/calib.sp
 .include calib.inc
 
@@ -39,8 +40,11 @@ Xshaper vdd 0 iz vsh vcmb vbl vbn vbp                  shaper
 Xdisc   vdd 0 vsh vth vbl cal trim4 trim3 trim2 trim1 trim0 comp vbn vbp  discriminator
 Xcalib  vdd 0 clk enable bias_ok comp trim4 trim3 trim2 trim1 trim0 cal cal_done flag  calib
 
-* loads: peak detector input, replica node, pixel counter
-Cpeak   vsh      0        100f
+* loads: peak detector with the ADC input, replica node, pixel counter
+Vpr     pr_s     0        0
+Rpr     pr_s     peak_reset 200
+Xpeak   vdd 0 vsh peak_reset held vbn vbp                  peak_detector
+Cadc    held     0        5p
 Rir     vout_ref ir       1g
 Cflag   flag     0        5f
 Cdone   cal_done 0        5f
