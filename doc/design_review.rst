@@ -127,7 +127,7 @@ that covers it. Cases R1 to R4 come from a second reading of the plan.
      - medium
      - Power-up counted from the end of a slow ramp, where enable rises.
      - slowramp bench, cal_cycles at every corner (163.5 cycles at tt,
-       schematic)
+       ss_cold and ff_hot, schematic, signoff sim)
    * - 18
      - Ir moved by -33 % to +43 % over the corners with the first bias.
      - low
@@ -161,4 +161,5 @@ that covers it. Cases R1 to R4 come from a second reading of the plan.
      - medium
      - Enable tied high only for ramps ending before the settle count ends.
      - slowramp bench, error_mv and trim code after a 1 ms ramp at every
-       corner (1.21 mV at tt, 1.30 mV at ff_hot with 1.32 V, schematic)
+       corner (1.19 mV at tt, 1.28 mV at ff_hot with 1.32 V, schematic,
+       signoff sim)

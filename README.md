@@ -36,7 +36,7 @@ The table below gives each row of the specification at the typical corner. Every
 | stability (csa, pole, filter, buffer) | at least 45 deg | 77.8, 71.4, 65.4, 90.4 deg | loops |
 | stability (peak) | at least 45 deg | -4.5 deg at 1.3 uA, 47 deg at rest, 107 deg in reset | loops |
 | slow_ramp_calibration (project row) | at most 300 cycles from the end of a 1 ms ramp | 163.5 cycles | slowramp |
-| slow_ramp_threshold (project row) | at most 3 mV | 1.21 mV (trim code 16) | slowramp |
+| slow_ramp_threshold (project row) | at most 3 mV | 1.19 mV (trim code 16) | slowramp |
 | mismatch_undershoot, _recovery, _inl (project rows) | at most 1 % each, 20 fixed-seed samples | worst of 20: undershoot 0.29 %, recovery 1.07 % (sample 19, not met), INL 0.29 %, CI run | mismatch |
 
 The channel bench held 19.5, 71.1, 143.4, 290.8 and 68.3 mV for 0.25, 1, 2, 4 and 1 fC. The noise bench prints the share of each main source in electrons: leakage 19, Mf 25, Rf1 34, CSA pair 34, filter resistors 30, bias block (vcm and vcmb) 46. The bias share is over its budget of 20 e-, because the vcmb buffer's noise reaches vsh inside the shaper band.
@@ -54,7 +54,7 @@ At the other two corners the design is not closed. The table below gives the row
 | startup | 3.5 us | 3.5 us |
 | stability (csa, pole, filter, buffer) | 80.4, 73.8, 65.6, 91.1 deg | 76.9, 64.9, 67.6, 89.0 deg |
 | stability (peak) | 73.4 deg at 1.3 uA, rest not readable | -12.7 deg at 1.3 uA |
-| slow_ramp_calibration, slow_ramp_threshold | 163.5 cycles, 0.48 mV | 163.5 cycles, 1.29 mV |
+| slow_ramp_calibration, slow_ramp_threshold | 163.5 cycles, 0.47 mV | 163.5 cycles, 1.28 mV |
 
 The remaining misses at the corners come from the peak detector. At ss_cold it holds 0.25 to 2 fC peaks 3 to 20 % low, and calibration ends just after the first peak reset because bias_ok comes 9.3 us after the supply. At ff_hot the empty reset leaves held 7 mV above the vsh rest and its tracking loop has a negative margin. Three reworks of the peak detector fixed its margin and droop but failed the whole channel, as the notes describe. The crossing runs and the leakage run are in `doc/crossings.md`. Figure 1 (`doc/channel_tt.png`, drawn by `measure/plot_channel.py` from the channel bench at tt of the CI run) shows vsh, held, flag and cal_done.
 
