@@ -14,7 +14,7 @@ from measure import rawfile
 # opened net reaches it through a large inductor, so the operating point is
 # that of the closed loop. The loop gain is -v(net)/v(gate).
 LOOPS = {
-    "csa": ("csa", "xm1", "in"),
+    "csa": ("csa_core", "xm1", "in"),
     "pole": ("shaper", "xmp1", "iz"),
     "filter": ("shaper", "xmf1", "fn"),
     "peak": ("peak_detector", "xm2", "hold"),
@@ -114,12 +114,15 @@ def deck(header, netlist, loop, load=0.0, reset="0"):
         probe = "net_open"
         load_line = f"Iload   net_open 0 {load}\n" if net == "hold" else ""
     else:
-        csa = "Xcsa    vdd 0 in csa_out iz vcm vout_ref ir vbn vbp           csa"
+        csa = ("Xcore   vdd 0 in csa_out iz vcm vout_ref ir vbnf vbpf vbp      csa_core\n"
+               "Xstart  vdd 0 in csa_out ir vcm vout_ref vbn vbp vbnf vbpf      csa_start")
         shaper = "Xshaper vdd 0 iz vsh vcmb vbl vbn vbp                         shaper"
         common = {"vdd": "vdd", "vss": "0", "vbn": "vbn", "vbp": "vbp", **outside}
-        if cell == "csa":
-            mapping = {"in": "net_open", "out": "csa_out", "iz": "iz", "vcm": "vcm", "vout_ref": "vout_ref", "ir": "ir"}
-            csa = instance("Xcsa", cell, ports, extra, {**common, **mapping})
+        if cell == "csa_core":
+            mapping = {"in": "net_open", "out": "csa_out", "iz": "iz", "vcm": "vcm", "vout_ref": "vout_ref", "ir": "ir",
+                       "vbnf": "vbnf", "vbpf": "vbpf"}
+            start = csa.split("\n")[1].replace(" 0 in ", " 0 net_open ")
+            csa = instance("Xcore", cell, ports, extra, {**common, **mapping}) + "\n" + start
             body = FRONT_END.format(csa=csa, shaper=shaper, vdd="{vdd}").replace("Xdet    in ", "Xdet    net_open ")
         else:
             mapping = {"iz": "iz", "vsh": "vsh", "vcmb": "vcmb", "vbl": "vbl"}

@@ -15,9 +15,9 @@ TOTAL = re.compile(r"^onoise_[nr]\.(?P<path>.+)\.(?P<leaf>nsg13_lv_pmos|nsg13_lv
 
 GROUPS = [
     ("leakage", re.compile(r"^xdet\.rshot$")),
-    ("mf", re.compile(r"^xcsa\.xmf\.")),
+    ("mf", re.compile(r"^xcsa\.xcore\.xmf\.")),
     ("rf1", re.compile(r"^xshaper\.xrf1\.")),
-    ("csa_pair", re.compile(r"^xcsa\.xm[12]\.")),
+    ("csa_pair", re.compile(r"^xcsa\.xcore\.xm[12]\.")),
     ("filter_resistors", re.compile(r"^xshaper\.xr(1|2|3|a|b)\.")),
     ("bias", re.compile(r"^xbias\.")),
 ]

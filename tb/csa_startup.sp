@@ -39,18 +39,18 @@ Cadc    held     0        5p
 Cwvsh   vsh      0        20f
 
 .control
-save v(out) v(ir) v(xcsa.vgf) i(Viz)
+save v(out) v(ir) v(xcsa.xcore.vgf) i(Viz)
 tran 20n 60u 0 50n
 
 * final values from the last 2 us
 meas tran out_fin avg v(out)      from=58u to=60u
-meas tran vgf_fin avg v(xcsa.vgf) from=58u to=60u
+meas tran vgf_fin avg v(xcsa.xcore.vgf) from=58u to=60u
 meas tran ir_fin  avg v(ir)       from=58u to=60u
 meas tran iz_fin  avg i(Viz)      from=58u to=60u
 
 * last exit from the band, counted from the start of the ramp
 let out_off = abs(v(out) - out_fin) gt 3m
-let vgf_off = abs(v(xcsa.vgf) - vgf_fin) gt 3m
+let vgf_off = abs(v(xcsa.xcore.vgf) - vgf_fin) gt 3m
 let ir_off  = abs(v(ir) - ir_fin) gt 3m
 let iz_off  = abs(i(Viz) - iz_fin) gt 0.1n
 let t_out_us = 1e6 * vecmax(time * out_off)
@@ -60,7 +60,7 @@ let t_iz_us  = 1e6 * vecmax(time * iz_off)
 
 * errors at 12 us
 meas tran out_12 find v(out)      at=12u
-meas tran vgf_12 find v(xcsa.vgf) at=12u
+meas tran vgf_12 find v(xcsa.xcore.vgf) at=12u
 meas tran ir_12  find v(ir)       at=12u
 meas tran iz_12  find i(Viz)      at=12u
 let out_err12_mv = 1e3 * (out_12 - out_fin)

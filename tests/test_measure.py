@@ -254,13 +254,13 @@ def test_noise_shares_known_answer(tmp_path):
     densities = {
         "onoise_r.xdet.rshot": flat,
         "onoise_r.xdet.rshot_thermal": flat,
-        "onoise_n.xcsa.xmf.nsg13_lv_pmos": 2 * flat,
-        "onoise_n.xcsa.xmf.nsg13_lv_pmos_flicker": 9 * flat,
+        "onoise_n.xcsa.xcore.xmf.nsg13_lv_pmos": 2 * flat,
+        "onoise_n.xcsa.xcore.xmf.nsg13_lv_pmos_flicker": 9 * flat,
         "onoise_n.xbias.xmb1.nsg13_lv_pmos": 3 * flat,
     }
     noise_spectra(tmp_path / "n.raw", densities, frequency)
     squares = noise.integrated_squares(rawfile.read(tmp_path / "n.raw"))
-    assert set(squares) == {"xdet.rshot", "xcsa.xmf.nsg13_lv_pmos", "xbias.xmb1.nsg13_lv_pmos"}
+    assert set(squares) == {"xdet.rshot", "xcsa.xcore.xmf.nsg13_lv_pmos", "xbias.xmb1.nsg13_lv_pmos"}
     band = frequency[-1] - frequency[0]
     result = noise.shares(squares, 1e-6)
     assert result["leakage"] == pytest.approx(1e-7 * np.sqrt(band) / 1e-6)
