@@ -4,10 +4,15 @@
 SHELL       := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 CONFIG      := signoff/lunex.toml
+CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VVP         := build/rtl/lunex_calib.vvp
 JOBS        := $(shell nproc)
+VENV        := build/venv
 
-.PHONY: all rtl test pytest signoff channel crossings clean
+# measurement scripts, the plots and the benches' post steps use the venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all rtl venv test pytest signoff channel crossings clean
 
 all: rtl
 
@@ -18,19 +23,33 @@ $(VVP): rtl/lunex_calib.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
 
-# the test command
-test: rtl pytest signoff
+# python packages of the measurements
+venv: $(VENV)/done
 
-pytest:
+$(VENV)/done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+# the test command
+test: rtl venv pytest signoff
+
+pytest: venv
 	python3 -m pytest -q tests
 
-signoff: rtl
-	signoff run $(CONFIG) -j $(JOBS) | tee build/signoff.log
-	@echo "---- signoff/pending"
-	@cat signoff/pending
+# every configuration in signoff/, then the open items
+signoff: rtl venv
+	mkdir -p build
+	status=0; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config -j $(JOBS) | tee build/signoff-$$(basename $$config .toml).log || status=1; \
+	done; \
+	echo "---- signoff/pending"; \
+	cat signoff/pending; \
+	exit $$status
 
 # whole-channel bench at typical, with its plot
-channel: rtl
+channel: rtl venv
 	signoff sim $(CONFIG) channel --corner tt
 	python3 -m measure.plot_channel build/signoff/lunex.sim.channel/spec/channel/tt/channel.raw doc/channel_tt.png
 
@@ -38,7 +57,7 @@ channel: rtl
 # a missed row is printed and the target fails after the last bench
 CROSSINGS := ss_cold,ss_cold_bcs,ff_hot_low,ff_hot_wcs
 
-crossings: rtl
+crossings: rtl venv
 	mkdir -p build
 	status=0; \
 	for bench in startup csa_tb shaper_tb discriminator_tb peak_detector_tb recovery; do \
