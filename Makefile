@@ -38,7 +38,7 @@ pytest: venv
 	python3 -m pytest -q tests
 
 # every configuration in signoff/, then the open items
-signoff: rtl venv
+signoff: rtl venv layout
 	mkdir -p build
 	status=0; \
 	for config in $(CONFIGS); do \
@@ -47,6 +47,12 @@ signoff: rtl venv
 	echo "---- signoff/pending"; \
 	cat signoff/pending; \
 	exit $$status
+
+# drawn CSA core, the GDS that signoff checks and extracts
+.PHONY: layout
+layout:
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/csa.py -rd out=build/layout/csa_core.gds
 
 # whole-channel bench at typical, with its plot
 channel: rtl venv

@@ -130,14 +130,4 @@ XCz18   out      iz                      cap_cmim      w=4.03u l=4.03u        ; 
 XCz19   out      iz                      cap_cmim      w=4.03u l=4.03u        ; copy of XCf
 XCz20   out      iz                      cap_cmim      w=4.03u l=4.03u        ; copy of XCf
 
-* wire load, estimated
-Cwin     in       vss      5f
-Cwout    out      vss      10f
-Cwgf     vgf      vss      10f
-Cwgr     vgr      vss      3f
-Cwir     ir       vss      2f
-Cwiz     iz       vss      10f
-Cwfl     foldl    vss      3f
-Cwfr     foldr    vss      3f
-
 .ends csa_core
