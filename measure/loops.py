@@ -14,7 +14,7 @@ from measure import rawfile
 # opened net reaches it through a large inductor, so the operating point is
 # that of the closed loop. The loop gain is -v(net)/v(gate).
 LOOPS = {
-    "csa": ("csa_core", "xm1", "in"),
+    "csa": ("csa_core", None, "in"),
     "pole": ("shaper", "xmp1", "iz"),
     "filter": ("shaper", "xmf1", "fn"),
     "peak": ("peak_detector", "xm2", "hold"),
@@ -80,13 +80,22 @@ def opened_cell(netlist, cell, device, net):
     moved = 0
     for index, line in enumerate(lines):
         words = line.split()
-        if words and words[0].lower() == device:
+        if device is None:
+            # every transistor gated by the net, since an extracted cell
+            # holds each finger of the input device as a device of its own
+            if len(words) > 5 and words[5].lower().startswith("sg13_lv_") and words[2].lower() == net:
+                words[2] = "gate_open"
+                lines[index] = " ".join(words)
+                moved += 1
+        elif words and words[0].lower() == device:
             if words[2].lower() != net:
                 raise LoopError(f"{cell}.{device} has its gate on {words[2]}, not {net}")
             words[2] = "gate_open"
             lines[index] = " ".join(words)
             moved += 1
-    if moved != 1:
+    if device is None and moved == 0:
+        raise LoopError(f"no transistor of {cell} has its gate on {net}")
+    if device is not None and moved != 1:
         raise LoopError(f"{cell}.{device} found {moved} times")
     extra = ["gate_open"] + ([] if net in [port.lower() for port in ports] else [net])
     lines[0] = " ".join([".subckt", f"{cell}_open"] + ports + extra)

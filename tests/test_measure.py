@@ -115,10 +115,12 @@ def pulse(time, start, amplitude):
     return amplitude * shape
 
 
-def synthetic_channel(gain=0.075, cal_at=16e-6, code=0b10110, flags=True):
-    time = np.linspace(0, 49e-6, 9801)
+def synthetic_channel(gain=0.075, cal_at=16e-6, code=0b10110, flags=True, decision_at=12e-6, drift=()):
+    time = np.linspace(0, 60e-6, 12001)
     base = 0.150
     vsh = np.full_like(time, base)
+    for start, step in drift:
+        vsh[time >= start] += step
     held = np.full_like(time, base)
     flag = np.zeros_like(time)
     for charge, start, read, end in channel.CHARGES:
@@ -131,8 +133,14 @@ def synthetic_channel(gain=0.075, cal_at=16e-6, code=0b10110, flags=True):
     done = np.where(time > cal_at, VDD, 0.0)
     data = {"time": time, "v(vdd)": np.minimum(time / 1e-6, 1) * VDD, "i(vdd)": np.full_like(time, -200e-6),
             "v(xdut.vsh)": vsh, "v(held)": held, "v(flag)": flag, "v(cal_done)": done}
+    searching = (time >= decision_at) & (time < decision_at + 0.8e-6)
     for bit in range(5):
-        data[f"v(trim{bit})"] = np.full_like(time, VDD * ((code >> bit) & 1))
+        level = np.where(time < cal_at, 0.0, VDD * ((code >> bit) & 1))
+        if bit == 4:
+            level[time < cal_at] = VDD
+        if bit == 3:
+            level[searching] = VDD
+        data[f"v(trim{bit})"] = level
     return data
 
 
@@ -142,6 +150,23 @@ def test_good_channel_has_no_errors():
     assert figures["errors"] == 0
     assert figures["cal_cycles"] == pytest.approx((16e-6 - 0.9e-6) / 100e-9, abs=0.1)
     assert figures["power_mw"] == pytest.approx(0.24)
+
+
+def test_baseline_drift_after_the_first_decision():
+    figures, _ = channel.evaluate(synthetic_channel(drift=[(20e-6, 0.4e-3), (25e-6, -1.1e-3)]))
+    assert figures["baseline_drift_mv"] == pytest.approx(0.7, abs=1e-6)
+    figures, _ = channel.evaluate(synthetic_channel(drift=[(20e-6, -0.4e-3), (25e-6, 1.1e-3)]))
+    assert figures["baseline_drift_mv"] == pytest.approx(0.7, abs=1e-6)
+
+
+def test_drift_before_the_first_decision_is_not_counted():
+    figures, _ = channel.evaluate(synthetic_channel(drift=[(5e-6, 2e-3)]))
+    assert figures["baseline_drift_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_no_search_decision_fails():
+    figures, failed = channel.evaluate(synthetic_channel(decision_at=80e-6))
+    assert any("no search decision" in line for line in failed)
 
 
 def test_halved_channel_gain_fails():
@@ -317,3 +342,25 @@ def test_opened_cell_moves_one_gate_to_a_new_port():
 def test_opened_cell_with_wrong_gate_fails():
     with pytest.raises(loops.LoopError):
         loops.opened_cell(CELL, "amp", "xm1", "fb")
+
+
+FINGERS = """.subckt amp vdd vss inp out
+X0 d1 inp tail vdd sg13_lv_pmos w=1u l=1u
+X1 out fb tail vdd sg13_lv_pmos w=1u l=1u
+X2 tail inp d1 vdd sg13_lv_pmos w=1u l=1u
+X3 out out cap_cmim l=4u w=4u
+.ends amp
+"""
+
+
+def test_opened_net_moves_every_finger_gate():
+    text, ports, extra = loops.opened_cell(FINGERS, "amp", None, "inp")
+    assert "X0 d1 gate_open tail" in text
+    assert "X2 tail gate_open d1" in text
+    assert "X1 out fb tail" in text
+    assert extra == ["gate_open"]
+
+
+def test_opened_net_without_gate_fails():
+    with pytest.raises(loops.LoopError):
+        loops.opened_cell(FINGERS, "amp", None, "out")
