@@ -43,7 +43,7 @@ Cwvsh   vsh      0        20f
 * loop to settle. The default 10 us leaves the CSA off its rest.
 .control
 optran 1 1 1 100n 60u 0
-save v(vsh)
+save v(vsh) v(csa_out) v(xcsa.xcore.vgf) v(ir)
 tran 5n 25u 0 5n
 meas tran base avg v(vsh) from=9u to=9.95u
 meas tran top max v(vsh) from=10u to=12u
@@ -60,5 +60,23 @@ let peak_mv = 1e3 * peak
 echo "peak_mv = $&peak_mv"
 echo "settle_pct = $&settle_pct"
 echo "undershoot_pct = $&undershoot_pct"
+
+* The operating point comes from stepping or from the transient start, and
+* .noise linearises the circuit there. A point that is still settling shows
+* as a drift of the CSA's slow nodes before the pulse.
+meas tran out_op find v(csa_out) at=0
+meas tran out_late find v(csa_out) at=9.9u
+meas tran vgf_op find v(xcsa.xcore.vgf) at=0
+meas tran vgf_late find v(xcsa.xcore.vgf) at=9.9u
+meas tran ir_op find v(ir) at=0
+meas tran ir_late find v(ir) at=9.9u
+let op_drift_mv = 1e3 * abs(out_late - out_op)
+if 1e3 * abs(vgf_late - vgf_op) > op_drift_mv
+  let op_drift_mv = 1e3 * abs(vgf_late - vgf_op)
+end
+if 1e3 * abs(ir_late - ir_op) > op_drift_mv
+  let op_drift_mv = 1e3 * abs(ir_late - ir_op)
+end
+echo "op_drift_mv = $&op_drift_mv"
 .endc
 .end
