@@ -287,7 +287,7 @@ def test_noise_shares_known_answer(tmp_path):
     squares = noise.integrated_squares(rawfile.read(tmp_path / "n.raw"))
     assert set(squares) == {"xdet.rshot", "xcsa.xcore.xmf.nsg13_lv_pmos", "xbias.xmb1.nsg13_lv_pmos"}
     band = frequency[-1] - frequency[0]
-    result = noise.shares(squares, 1e-6)
+    result = noise.shares(squares, 1e-6, {"mf": {"xmf"}, "csa_pair": {"xm1", "xm2"}})
     assert result["leakage"] == pytest.approx(1e-7 * np.sqrt(band) / 1e-6)
     assert result["mf"] == pytest.approx(2 * result["leakage"])
     assert result["bias"] == pytest.approx(3 * result["leakage"])
@@ -364,3 +364,32 @@ def test_opened_net_moves_every_finger_gate():
 def test_opened_net_without_gate_fails():
     with pytest.raises(loops.LoopError):
         loops.opened_cell(FINGERS, "amp", None, "out")
+
+
+CSA_NETLIST = """.subckt csa_core vdd vss in out iz vcm vout_ref ir vbnf vbpf vbp
+X0 dl in tail tail sg13_lv_pmos w=6u l=0.4u
+X1 tail vcm dr tail sg13_lv_pmos w=6u l=0.4u
+X2 in vgf out out sg13_lv_pmos w=2u l=18u
+X3 iz vgf out out sg13_lv_pmos w=2u l=18u
+X4 out iz cap_cmim l=4.03u w=4.03u
+.ends csa_core
+"""
+
+
+def test_csa_groups_follow_the_terminals():
+    groups = noise.csa_groups(CSA_NETLIST)
+    assert groups == {"mf": {"x2"}, "csa_pair": {"x0", "x1"}}
+
+
+def test_csa_groups_without_the_feedback_device_fail():
+    with pytest.raises(rawfile.RawFileError):
+        noise.csa_groups(CSA_NETLIST.replace("X2 in vgf", "X2 in vgr"))
+
+
+def test_extracted_device_shares():
+    squares = {"xcsa.xcore.x2.nsg13_lv_pmos": 4.0, "xcsa.xcore.x0.nsg13_lv_pmos": 1.0,
+               "xcsa.xcore.x3.nsg13_lv_pmos": 9.0}
+    result = noise.shares(squares, 1.0, noise.csa_groups(CSA_NETLIST))
+    assert result["mf"] == pytest.approx(2.0)
+    assert result["csa_pair"] == pytest.approx(1.0)
+    assert result["other"] == pytest.approx(3.0)
