@@ -17,17 +17,35 @@ VTH_ABOVE_BASELINE_FC = 0.4
 
 # schedule of tb/channel.sp: release of the empty reset, then each charge with
 # its pulse time and the time its held level is read (2 us after the peak)
-EMPTY_RELEASE = 25e-6
-EMPTY_READ = 26e-6
+EMPTY_RELEASE = 36e-6
+EMPTY_READ = 37e-6
 CHARGES = [  # (fC, pulse, read, end of window)
-    (0.25, 26.0e-6, 28.5e-6, 29.0e-6),
-    (1.0, 30.5e-6, 33.0e-6, 33.5e-6),
-    (2.0, 35.0e-6, 37.5e-6, 38.0e-6),
-    (4.0, 39.5e-6, 42.0e-6, 43.0e-6),
-    (1.0, 44.5e-6, 47.0e-6, 48.0e-6),
+    (0.25, 37.0e-6, 39.5e-6, 40.0e-6),
+    (1.0, 41.5e-6, 44.0e-6, 44.5e-6),
+    (2.0, 46.0e-6, 48.5e-6, 49.0e-6),
+    (4.0, 50.5e-6, 53.0e-6, 54.0e-6),
+    (1.0, 55.5e-6, 58.0e-6, 59.0e-6),
 ]
-CALIBRATED_BY = 24e-6
-IDLE = (47.0e-6, 49.0e-6)
+CALIBRATED_BY = 31e-6
+IDLE = (57.9e-6, 59.9e-6)
+
+# The baseline that the search nulls must hold from its first decision until
+# the first charge; the window stops short of that pulse. The baseline is vsh
+# averaged over one peaking time, so kicks of a few nanoseconds from the
+# reference mux and the trim switches, which no pulse sees, are left out.
+DRIFT_END = CHARGES[0][1] - 0.05e-6
+BASELINE_AVERAGE = 0.5e-6
+BASELINE_STEP = 5e-9
+
+
+def running_baseline(time, wave, start, stop):
+    """Times and trailing averages of the waveform over BASELINE_AVERAGE."""
+    grid = np.arange(start - BASELINE_AVERAGE, stop + BASELINE_STEP / 2, BASELINE_STEP)
+    rawfile.window(time, wave, grid[0], grid[-1])
+    cumulative = np.concatenate([[0.0], np.cumsum(np.diff(time) * (wave[1:] + wave[:-1]) / 2)])
+    area = np.interp(grid, time, cumulative)
+    count = int(round(BASELINE_AVERAGE / BASELINE_STEP))
+    return grid[count:], (area[count:] - area[:-count]) / BASELINE_AVERAGE
 
 
 def code(data, time, vdd):
@@ -58,6 +76,15 @@ def evaluate(data):
     if trim in (0, 31):
         failed.append(f"trim at end code {trim:05b}")
 
+    # baseline drift after the first decision, which sets trim bit 3
+    first = rawfile.rising_edges(time, data["v(trim3)"], vdd / 2, t90[0], DRIFT_END)
+    if first:
+        _, level = running_baseline(time, vsh, first[0], DRIFT_END)
+        drift_mv = 1e3 * float(np.max(np.abs(level - level[0])))
+    else:
+        drift_mv = float("nan")
+        failed.append("no search decision before the first charge")
+
     # empty reset
     rest = rawfile.value_at(time, vsh, EMPTY_READ)
     empty = rawfile.value_at(time, held, EMPTY_READ)
@@ -86,7 +113,7 @@ def evaluate(data):
     current = -rawfile.window(time, data["i(vdd)"], *IDLE)[1]
     power_mw = float(np.mean(current)) * vdd * 1e3
     figures = {"errors": len(failed), "cal_cycles": cal_cycles, "power_mw": power_mw, "trim_code": trim,
-               "empty_offset_mv": 1e3 * (empty - rest)}
+               "empty_offset_mv": 1e3 * (empty - rest), "baseline_drift_mv": drift_mv}
     for (charge, pulse, *_), amplitude in zip(CHARGES, amplitudes):
         figures[f"held_{pulse * 1e6:.0f}us_mv"] = 1e3 * amplitude
     return figures, failed

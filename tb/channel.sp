@@ -22,27 +22,29 @@ Vth     vth_s    0        0.18
 Rth     vth_s    vth      1k
 
 * clock, enable tied high through the ramp, peak reset
-* The first reset clears what the peak detector caught of the front end's
+* Nothing happens before 300 clock cycles from the supply at 90 % (30.9 us),
+* the calibration limit, so a longer settle count never overlaps a charge. The
+* first reset clears what the peak detector caught of the front end's
 * start-up transient, which lies above the 4 fC range.
 Vclk    clk_s    0        PULSE(0 {vdd} 50n 1n 1n 49n 100n)
 Rclk    clk_s    clk      200
 Ven     en_s     0        PWL(0 0 1u {vdd})
 Ren     en_s     enable   200
-Vpr     pr_s     0        PWL(0 0 20u 0 20.001u {vdd} 21u {vdd} 21.001u 0
-+                             24u 0 24.001u {vdd} 25u {vdd} 25.001u 0
-+                             29u 0 29.001u {vdd} 30u {vdd} 30.001u 0
-+                             33.5u 0 33.501u {vdd} 34.5u {vdd} 34.501u 0
-+                             38u 0 38.001u {vdd} 39u {vdd} 39.001u 0
-+                             43u 0 43.001u {vdd} 44u {vdd} 44.001u 0)
+Vpr     pr_s     0        PWL(0 0 31u 0 31.001u {vdd} 32u {vdd} 32.001u 0
++                             35u 0 35.001u {vdd} 36u {vdd} 36.001u 0
++                             40u 0 40.001u {vdd} 41u {vdd} 41.001u 0
++                             44.5u 0 44.501u {vdd} 45.5u {vdd} 45.501u 0
++                             49u 0 49.001u {vdd} 50u {vdd} 50.001u 0
++                             54u 0 54.001u {vdd} 55u {vdd} 55.001u 0)
 Rpr     pr_s     peak_reset 200
 
 * detector and charges, 5 ns edges and 10 ns top
 Xdet    in       sensor   0   detector
-Iq1     sensor   0        PULSE(0 {0.25f/15n} 26u   5n 5n 10n 1)
-Iq2     sensor   0        PULSE(0 {1f/15n} 30.5u 5n 5n 10n 1)
-Iq3     sensor   0        PULSE(0 {2f/15n} 35u   5n 5n 10n 1)
-Iq4     sensor   0        PULSE(0 {4f/15n} 39.5u 5n 5n 10n 1)
-Iq5     sensor   0        PULSE(0 {1f/15n} 44.5u 5n 5n 10n 1)
+Iq1     sensor   0        PULSE(0 {0.25f/15n} 37u   5n 5n 10n 1)
+Iq2     sensor   0        PULSE(0 {1f/15n} 41.5u 5n 5n 10n 1)
+Iq3     sensor   0        PULSE(0 {2f/15n} 46u   5n 5n 10n 1)
+Iq4     sensor   0        PULSE(0 {4f/15n} 50.5u 5n 5n 10n 1)
+Iq5     sensor   0        PULSE(0 {1f/15n} 55.5u 5n 5n 10n 1)
 
 * channel
 Xdut    vdd 0 in vbl vth clk enable peak_reset flag held cal_done
@@ -60,7 +62,7 @@ Ct0     trim0    0        5f
 
 .control
 save v(vdd) i(Vdd) v(xdut.vsh) v(held) v(flag) v(cal_done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(peak_reset)
-tran 5n 49u 0 5n
+tran 5n 60u 0 5n
 set filetype=ascii
 write channel.raw v(vdd) i(Vdd) v(xdut.vsh) v(held) v(flag) v(cal_done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(peak_reset)
 .endc

@@ -159,6 +159,22 @@ def test_baseline_drift_after_the_first_decision():
     assert figures["baseline_drift_mv"] == pytest.approx(0.7, abs=1e-6)
 
 
+def test_nanosecond_kick_is_not_a_baseline_move():
+    data = synthetic_channel()
+    kick = (data["time"] > 20e-6) & (data["time"] < 20.004e-6)
+    data["v(xdut.vsh)"][kick] += 5e-3
+    figures, _ = channel.evaluate(data)
+    assert figures["baseline_drift_mv"] < 0.1
+
+
+def test_microsecond_kick_is_a_baseline_move():
+    data = synthetic_channel()
+    kick = (data["time"] > 20e-6) & (data["time"] < 22e-6)
+    data["v(xdut.vsh)"][kick] += 2e-3
+    figures, _ = channel.evaluate(data)
+    assert figures["baseline_drift_mv"] == pytest.approx(2.0, rel=0.02)
+
+
 def test_drift_before_the_first_decision_is_not_counted():
     figures, _ = channel.evaluate(synthetic_channel(drift=[(5e-6, 2e-3)]))
     assert figures["baseline_drift_mv"] == pytest.approx(0.0, abs=1e-9)
