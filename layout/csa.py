@@ -92,6 +92,11 @@ NETS = {
 # when they ran side by side.
 SPINES = ["vdd", "in", "vss", "ir", "vout_ref", "vgr", "vbp", "vgf", "vbpf",
           "out", "vbnf", "iz", "vcm"]
+
+# The input track keeps its shields 1.3 um away and its spine its neighbours
+# 3.7 um away, because at 0.5 um the shields carried most of the 63 fF of
+# wiring on the input.
+WIDE = ["in"]
 PORTS = ["vdd", "vss", "in", "out", "iz", "vcm", "vout_ref", "ir", "vbnf", "vbpf", "vbp"]
 PROBED = ["vgf", "vgr", "tail", "dl", "dr", "foldl", "foldr", "mirror", "vcn", "vcp"]
 
@@ -134,8 +139,11 @@ SPACE      = 0.6       # between device footprints
 TAP        = 1.0       # tie size
 WELL_GAP   = 4.5       # between n-wells of different nets (NW.b1, NBL.c)
 TRACK      = 0.8       # channel track pitch, a supply shield on every other track
+WIDE_EXTRA = 2.4       # extra room beside an input track
 SPINE      = 2.0       # spine pitch
-CAP_GAP    = 2.0       # between capacitor units
+CAP_GAP    = 7.0       # between capacitor units, sets the link coupling
+EXIT_GAP   = 10.0      # beside the Cf column, room for the in exit
+LINK_INSET = 0.125     # plate links as wide as the top plate
 WELL_EDGE  = 1.3       # n-well past a tie
 
 ly = pya.Layout()
@@ -197,12 +205,25 @@ class Channel:
             self.reach[net] = []
         return self.tracks[net]
 
+    def offsets(self):
+        nets, position, result = list(self.tracks), 0.0, []
+        for index, net in enumerate(nets):
+            if index:
+                wide = net in WIDE or nets[index - 1] in WIDE
+                position += 2 * TRACK + WIDE_EXTRA * wide
+            result.append(position)
+        return result
+
     def y(self, net):
-        return self.base + 2 * self.tracks[net] * TRACK
+        return self.base + self.offsets()[self.tracks[net]]
+
+    def height(self):
+        return (self.offsets() or [0.0])[-1] + 2 * TRACK
 
     def shields(self):
-        return [("vss" if index % 2 else "vdd", self.base + (2 * index + 1) * TRACK)
-                for index in range(len(self.tracks) - 1)]
+        offsets = self.offsets()
+        return [("vss" if index % 2 else "vdd", self.base + (offsets[index] + offsets[index + 1]) / 2)
+                for index in range(len(offsets) - 1)]
 
 
 risers = []          # (channel, net, x, y_from, metal_from)
@@ -313,78 +334,92 @@ def row(items, y, channel):
 # Cf sits at the centre of three rows of seven units, the twenty Cz around
 # it, and a ring of dummy units. Every top plate but Cf's and every ring
 # bottom plate is out, so each dummy is shorted and LVS drops it.
+#
+# The pole-zero copy cancels only while the wiring beside the Cz units is the
+# same share of their 500 fF as the wiring beside Cf is of its 25 fF. The in
+# exit therefore leaves Cf through a wide gap and crosses no out plate, and
+# the links between the Cz plates, out over iz, are as wide as a plate. The
+# unit gap sets their coupling and was chosen on the extracted core.
 def capacitors(channel):
     size = SIZES["Cz"][1]
     pitch = size + CAP_GAP
     rows, columns, centre = 5, 9, (2, 4)
     unit = pcell("cmim", {"w": "%gu" % size, "l": "%gu" % size})
     inner = lambda r, c: 0 < r < rows - 1 and 0 < c < columns - 1
+    x = lambda c: c * pitch + (EXIT_GAP - CAP_GAP) * (c > centre[1])
+    y = lambda r: r * pitch
     for r in range(rows):
         for c in range(columns):
-            place(unit, c * pitch, r * pitch)
+            place(unit, x(c), y(r))
 
     def joined(a, b, metal):
         (r1, c1), (r2, c2) = a, b
         if centre in (a, b):
             return False
+        if c1 == centre[1] and c2 == c1 + 1 and r1 > centre[0]:
+            return False    # under the in exit
         if metal == "m5":
             return inner(r1, c1) == inner(r2, c2)
         return True
 
-    low, high = 1.0, size - 1.0
     for r in range(rows):
         for c in range(columns):
             for dr, dc in ((0, 1), (1, 0)):
                 r2, c2 = r + dr, c + dc
-                if r2 >= rows or c2 >= columns:
+                if r2 >= rows or c2 >= columns or not joined((r, c), (r2, c2), "m5"):
                     continue
-                for metal, inset in (("m5", -0.6), ("tm1", 0.125)):
-                    if not joined((r, c), (r2, c2), metal):
-                        continue
-                    if dc:
-                        rect(metal, c * pitch + size - inset, r * pitch + low,
-                             c2 * pitch + inset, r * pitch + high)
-                    else:
-                        rect(metal, c * pitch + low, r * pitch + size - inset,
-                             c * pitch + high, r2 * pitch + inset)
+                if dc:
+                    rect("m5", x(c) + size, y(r) + LINK_INSET, x(c2), y(r) + size - LINK_INSET)
+                else:
+                    rect("m5", x(c) + LINK_INSET, y(r) + size, x(c) + size - LINK_INSET, y(r2))
+            for dr, dc in ((0, 1), (1, 0)):
+                r2, c2 = r + dr, c + dc
+                if r2 >= rows or c2 >= columns or not joined((r, c), (r2, c2), "tm1"):
+                    continue
+                if dc:
+                    rect("tm1", x(c) + size - 0.125, y(r) + LINK_INSET, x(c2) + 0.125, y(r) + size - LINK_INSET)
+                else:
+                    rect("tm1", x(c) + LINK_INSET, y(r) + size - 0.125, x(c) + size - LINK_INSET, y(r2) + 0.125)
 
     middle = size / 2
     exit_y = rows * pitch + 2.5
 
-    # Cf top plate to in, over the column above it on TopMetal2
-    cx, cy = centre[1] * pitch + middle, centre[0] * pitch + middle
+    # Cf top plate to in, up the wide gap on TopMetal2
+    cx, cy = x(centre[1]) + middle, y(centre[0]) + middle
+    gx = x(centre[1]) + size + EXIT_GAP / 2
     square("tv2", cx, cy, 0.9)
-    rect("tm2", cx - 1.0, cy - 1.0, cx + 1.0, exit_y + 1.0)
-    square("tv2", cx, exit_y, 0.9)
-    square("tm1", cx, exit_y, 2.0)
-    square("tv1", cx, exit_y, 0.42)
-    square("m5", cx, exit_y, 0.7)
-    stack(cx, exit_y, 3, 5)
-    riser(channel, "in", cx, exit_y, 3)
+    rect("tm2", cx - 1.0, cy - 1.0, gx + 1.0, cy + 1.0)
+    rect("tm2", gx - 1.0, cy - 1.0, gx + 1.0, exit_y + 1.0)
+    square("tv2", gx, exit_y, 0.9)
+    square("tm1", gx, exit_y, 2.0)
+    square("tv1", gx, exit_y, 0.42)
+    square("m5", gx, exit_y, 0.7)
+    stack(gx, exit_y, 3, 5)
+    riser(channel, "in", gx, exit_y, 3)
 
     # Cf bottom plate to the ring, under the unit above it on Metal4
     square("v4", cx, cy + 1.0, 0.19)
-    rect("m4", cx - 0.2, cy + 0.8, cx + 0.2, (rows - 1) * pitch + middle + 0.2)
-    square("v4", cx, (rows - 1) * pitch + middle, 0.19)
+    rect("m4", cx - 0.2, cy + 0.8, cx + 0.2, y(rows - 1) + middle + 0.2)
+    square("v4", cx, y(rows - 1) + middle, 0.19)
 
     # out: ring top plate and bottom plate joined above the array
-    ox = 6 * pitch + middle
-    rect("tm1", ox - 1.0, (rows - 1) * pitch + middle, ox + 1.0, exit_y + 1.0)
-    rect("m5", ox - 0.4, (rows - 1) * pitch + size, ox + 0.4, exit_y + 0.35)
+    ox = x(6) + middle
+    rect("tm1", ox - 1.0, y(rows - 1) + middle, ox + 1.0, exit_y + 1.0)
+    rect("m5", ox - 0.4, y(rows - 1) + size, ox + 0.4, exit_y + 0.35)
     square("tv1", ox, exit_y, 0.42)
     stack(ox, exit_y, 3, 5)
     riser(channel, "out", ox, exit_y, 3)
 
     # iz: inner bottom plates out under the ring on Metal4
-    zx = 2 * pitch + middle
-    square("v4", zx, (rows - 2) * pitch + middle, 0.19)
-    rect("m4", zx - 0.2, (rows - 2) * pitch + middle - 0.2, zx + 0.2, exit_y + 0.2)
+    zx = x(2) + middle
+    square("v4", zx, y(rows - 2) + middle, 0.19)
+    rect("m4", zx - 0.2, y(rows - 2) + middle - 0.2, zx + 0.2, exit_y + 0.2)
     stack(zx, exit_y, 3, 4)
     riser(channel, "iz", zx, exit_y, 3)
 
     # replica capacitor beside the array
     size = SIZES["Cr"][1]
-    rx = columns * pitch + 2.0
+    rx = x(columns) + 2.0
     place(pcell("cmim", {"w": "%gu" % size, "l": "%gu" % size}), rx, 0)
     rect("tm1", rx + size / 2 - 1.0, size / 2, rx + size / 2 + 1.0, size + 3.5)
     square("tv1", rx + size / 2, size + 2.5, 0.42)
@@ -407,8 +442,11 @@ def route(channels):
             order.append(net)
     shared = [net for net in dict.fromkeys(order)
               if sum(net in channel.tracks for channel in channels) > 1 or net in PORTS]
+    position = -2.0
     for net in [net for net in SPINES if net in shared] + [net for net in shared if net not in SPINES]:
-        spines[net] = -2.0 - len(spines) * SPINE
+        if spines:
+            position -= SPINE * (2 if net in WIDE or previous in WIDE else 1)
+        spines[net], previous = position, net
 
     for channel, net, x, y, metal in risers:
         ty = channel.y(net)
@@ -454,7 +492,7 @@ channels = [Channel()]
 upper = capacitors(channels[0])
 for items in ROWS + [None]:
     channels[-1].base = upper + TRACK
-    y = channels[-1].base + 2 * len(channels[-1].tracks) * TRACK + 1.5
+    y = channels[-1].base + channels[-1].height() + 1.5
     if items:
         channels.append(Channel())
         upper = row(items, y, channels[-1])
