@@ -55,7 +55,7 @@ layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/csa.py -rd out=build/layout/csa_core.gds
 
 # whole-channel bench at typical, with its plot
-channel: rtl venv
+channel: rtl venv layout
 	signoff sim $(CONFIG) channel --corner tt
 	python3 -m measure.plot_channel build/signoff/lunex.sim.channel/spec/channel/tt/channel.raw doc/channel_tt.png
 
@@ -63,7 +63,7 @@ channel: rtl venv
 # a missed row is printed and the target fails after the last bench
 CROSSINGS := ss_cold,ss_cold_bcs,ff_hot_low,ff_hot_wcs
 
-crossings: rtl venv
+crossings: rtl venv layout
 	mkdir -p build
 	status=0; \
 	for bench in startup csa_tb shaper_tb discriminator_tb peak_detector_tb recovery; do \
