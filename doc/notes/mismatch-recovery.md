@@ -14,3 +14,7 @@ The leakage of the placement pair and its mirror output, whose drains the start 
 Every sample settles within 0.005 % of the same figure with and without the placement stage on the input, so its leakage does not set the recovery residue. The residue follows each sample's Mz to Mf match, as the plan's recovery budget expects (a 10 % ratio error leaves about 0.5 % of tail). In the committed cells the worst of the 20 new draws is 0.93 %, inside the row, with little margin. Undershoot (at most 0.23 %) and INL (at most 0.24 %) were met in every sample of both runs.
 
 Sample 16 of the committed cells stopped with "timestep too small" at 38.5 us, 1.5 us after the 2 fC charge, with ngspice naming the node vbl. Which block made the step collapse was not looked into. The same sample ran with the placement drains removed. The run fails the three mismatch rows as not measured; it is listed in signoff/pending.
+
+## With the extracted core
+
+With csa_core extracted (capacitance only) the mismatch bench at tt (`signoff sim signoff/lunex.toml mismatch --corner tt`) ran all 20 samples. The extracted core holds each finger as a device of its own, so the draws differ again from both runs above. The worst figures were 0.52 % recovery (sample 6), 0.29 % undershoot (sample 19) and 0.21 % INL (sample 6), and the three rows are met.
