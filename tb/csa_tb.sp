@@ -24,20 +24,24 @@ Iq1     sensor   0        PULSE(0 {0.25f/15n} 20u 5n 5n 10n 1)
 Iq2     sensor   0        PULSE(0 {1f/15n}    40u 5n 5n 10n 1)
 Iq3     sensor   0        PULSE(0 {2f/15n}    60u 5n 5n 10n 1)
 Iq4     sensor   0        PULSE(0 {4f/15n}    80u 5n 5n 10n 1)
+Iq5     sensor   0        PULSE(0 {20f/15n}   100u 5n 5n 10n 1)
 
 * bias and device under test
 Xbias   vdd      0  vcm  vcmb  vout_ref  ir  iz_bias  vbn  vbp  bias_ok  bias
 Viz20   iz_bias  izs      0
 Xdut    vdd_csa  0  in  out  iz  vcm  vout_ref  ir  vbn  vbp  csa
 
+* Where gmin and source stepping fail (ss_cold_bcs with the flat bias), the
+* operating point comes from a 60 us transient at constant supply.
 .control
-save v(out) v(in) v(ir) v(xdut.vgf) i(Viz) i(Vcsa)
-tran 10n 100u 0 20n
+optran 1 1 1 100n 60u 0
+save v(out) v(in) v(ir) v(xdut.xcore.vgf) i(Viz) i(Vcsa) @n.xdut.xcore.xmu.nsg13_lv_pmos[ids]
+tran 10n 115u 0 20n
 
 * rest levels and supply
 meas tran out_rest_v avg v(out)      from=15u to=19.9u
 meas tran ir_v       avg v(ir)       from=15u to=19.9u
-meas tran vgf_v      avg v(xdut.vgf) from=15u to=19.9u
+meas tran vgf_v      avg v(xdut.xcore.vgf) from=15u to=19.9u
 meas tran i_csa      avg i(Vcsa)     from=15u to=19.9u
 meas tran iz_rest    avg i(Viz)      from=15u to=19.9u
 
@@ -96,6 +100,16 @@ let pzl_mean = (pzl1 + pzl2 + pzl3 + pzl4) / 4
 let qz_spread_fast_pct = 100 * (max(max(pzs1, pzs2), max(pzs3, pzs4)) - min(min(pzs1, pzs2), min(pzs3, pzs4))) / pzs_mean
 let qz_spread_pct = 100 * (max(max(pzl1, pzl2), max(pzl3, pzl4)) - min(min(pzl1, pzl2), min(pzl3, pzl4))) / pzl_mean
 
+* ceiling
+* The 20 fC charge drives the output into the high clamp. The ceiling is the
+* output level where the clamp current reaches the 100 pA of the reset, since
+* no Mz copies it. Each 38 mV below it (70 C) the clamp takes e times less.
+let iclamp = @n.xdut.xcore.xmu.nsg13_lv_pmos[ids]
+meas tran t_ceiling when iclamp=100p rise=1 from=100u
+meas tran ceiling_v find v(out) at=t_ceiling
+let top4_v = peak4
+let ceiling_margin_mv = 1e3 * (ceiling_v - top4_v)
+
 let csa_ua     = i_csa * 1e6
 let iz_rest_na = iz_rest * 1e9
 echo "out_rest_v = $&out_rest_v"
@@ -119,5 +133,8 @@ echo "pzl4 = $&pzl4"
 echo "qz_spread_pct = $&qz_spread_pct"
 echo "pz_ratio = $&pz_ratio"
 echo "out_max = $&out_max"
+echo "top4_v = $&top4_v"
+echo "ceiling_v = $&ceiling_v"
+echo "ceiling_margin_mv = $&ceiling_margin_mv"
 .endc
 .end
