@@ -24,3 +24,7 @@ The first flat branch lowered the top by 115 mV, more than the 30 mV expected, b
 ## Power-up with the weak clamp
 
 The CSA power-up bench (tb/csa_startup.sp, schematic, private configuration) settled the output within 3 mV at 13.8 us (tt) and 22.2 us (ss_cold) with the flat bias and the weak clamp, against 13.5 and 26 us before. At ff_hot the old bias with the weak clamp settled at 28.1 us against 18.5 us with the old clamp, so the weak clamp costs about 10 us there. The flat bias at ff_hot fails this bench with either clamp, see the note on CSA power-up with the flat bias.
+
+## Weak clamp in the drawn core
+
+The weak clamp (XMu w=1u l=4u) was drawn into the core and extracted. `signoff run signoff/csa.toml` then passed drc, lvs and the layout fault, and the recovery bench gave 0.13 % and 0.20 % at two corners, but at ss_cold its operating point failed (transient start: timestep too small), so the row had no figure there. The same bench at ss_cold passed with the weak clamp on the schematic (0.35 %) and with the old clamp on the extracted core (0.20 %). Which node stops the transient start was not looked into. The core keeps the old clamp (w=4u l=1u), so the ceiling margin at ff, 70 C, 1.08 V is the 42 mV of the flat bias with the old clamp, against the 80 mV that the plan asks for; it is listed in signoff/pending.
