@@ -48,7 +48,7 @@ Cwvsh   vsh      0        20f
 * from a 60 us transient at constant supply, long enough for the CSA's reset
 * loop to settle. The default 10 us leaves the CSA off its rest.
 .control
-optran 1 1 1 100n 60u 0
+optran 1 1 1 10n 60u 0
 save v(vsh) v(csa_out)
 tran 5n 35u 0 5n
 meas tran base1 avg v(vsh) from=9u to=9.95u
