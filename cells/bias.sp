@@ -40,20 +40,11 @@ XMop     vbp      ncore    vss      vss  sg13_lv_nmos  w=1u    l=2u   ng=1   ; 1
 XMpd     vbp      vbp      vdd      vdd  sg13_lv_pmos  w=4u    l=2u   ng=1   ; unit source diode
 
 * reference string
-* The string carries the reference current of the sinks and a small PTAT
-* share, so vout_ref stays within 0.53 to 0.57 V over the project corners. Fed
-* from the PTAT core alone it ran from 0.49 V (ss, 0 C) to 0.66 V (ff, 70 C).
-XMsf     vout_ref vtout    vdd      vdd  sg13_lv_pmos  w=39u   l=4u   ng=39  ; 39 reference units, 2.1 uA
-XMsq     vout_ref pcore    vdd      vdd  sg13_lv_pmos  w=5.3u  l=4u   ng=1   ; PTAT share, 0.55 uA
-XRstr1   vout_ref vcmraw   vss           rppd          w=1u    l=288u  b=0    ; 0.55 V to 0.35 V
-XRstr2   vcmraw   vsink    vss           rppd          w=1u    l=310u  b=0    ; 0.35 V to 0.135 V
-XRstr3   vsink    vss      vss           rppd          w=1u    l=195u  b=0    ; 0.135 V keeps the sink gates above vss at ff_hot
-
-* supply detector tap
-* The detector gate stays PTAT, because its rise with temperature cancels most
-* of the fall of the detector's source-gate voltage.
-XMtp     vtap     pcore    vdd      vdd  sg13_lv_pmos  w=8u    l=4u   ng=4   ; copy of XMcp1, 0.9 uA
-XRtap    vtap     vss      vss           rppd          w=0.5u  l=971u  b=0    ; 0.45 V, as the old string tap
+XMstr    vout_ref pcore    vdd      vdd  sg13_lv_pmos  w=24u   l=4u   ng=12  ; three copies of XMcp1, 3 uA
+XRstr1a  vout_ref vtap     vss           rppd          w=1u    l=144u  b=0    ; 0.55 V to 0.45 V
+XRstr1b  vtap     vcmraw   vss           rppd          w=1u    l=144u  b=0    ; 0.45 V to 0.35 V
+XRstr2   vcmraw   vsink    vss           rppd          w=1u    l=390u  b=0    ; 0.35 V to 0.08 V
+XRstr3   vsink    vss      vss           rppd          w=1u    l=115u  b=0    ; 0.08 V sink source level
 
 * pseudo-resistor bias
 XMna1    pdiv     ncore    na1      vss  sg13_lv_nmos  w=1u    l=2u   ng=1   ; stack of four units, 0.25 uA
@@ -95,22 +86,22 @@ XMq2     vpre     vpre     qtail    vdd  sg13_lv_pmos  w=8u    l=1u   ng=2   ; u
 XMq3     qd       qd       vss      vss  sg13_lv_nmos  w=2u    l=2u   ng=1   ; mirror load
 XMq4     vpre     qd       vss      vss  sg13_lv_nmos  w=2u    l=2u   ng=1   ; mirror output
 
-* reference current
-* The Vgs of a unit NMOS across an rppd resistor is added to about as much
-* PTAT current from two core units. Along the project corners (ss cold, ff hot)
-* the sum times an rppd resistance is flat to a few percent, so Ir keeps only
-* the spread of the resistor corner. At a fixed process it still rises with
-* temperature. The core share is cascoded, because uncascoded its current rose
-* 6.6 % from 1.08 to 1.32 V and vcm trailed the supply on a slow ramp.
+* sink reference current
+* The Vgs of a unit NMOS across an rppd resistor rises at ss_cold and falls at
+* ff_hot, against the PTAT core current. With about a fifth of the reference
+* taken from the core, Ir stays within 3 % over the corners, where the core
+* alone spread it from 75 to 143 pA.
 XMvb     vtdrain  pcore    vdd      vdd  sg13_lv_pmos  w=2u    l=4u   ng=1   ; 250 nA
 XMvt     vtdrain  vtsrc    vss      vss  sg13_lv_nmos  w=1u    l=2u   ng=1   ; unit NMOS, its Vgs is the reference
 XMvf     vtout    vtdrain  vtsrc    vss  sg13_lv_nmos  w=4u    l=1u   ng=2   ; follower onto the resistor
-XRvt     vtsrc    vss      vss           rppd          w=0.5u  l=340u  b=0    ; Vgs / R, 1.4 uA
+XRvt     vtsrc    vss      vss           rppd          w=0.5u  l=550u  b=0    ; Vgs / R, 0.8 uA
 XCvt     vtdrain  vss                cap_cmim       w=8u    l=8u           ; loop compensation
-XMvk     vtout    vcasn    vxk      vss  sg13_lv_nmos  w=4u    l=1u   ng=2   ; two copies of XMck1
-XCvk     vxk      vss                cap_cmim       w=6u    l=6u           ; 54 fF, avoids a timestep stop on the 1 ms ramp at ss_cold_bcs
-XMvx     vxk      ncore    vss      vss  sg13_lv_nmos  w=2u    l=2u   ng=2   ; core share, two units, 1.8 uA
-XMvd     vtout    vtout    vdd      vdd  sg13_lv_pmos  w=61u   l=4u   ng=61  ; 61 reference units at 53 nA, sets Ir
+XMvx1    vtout    ncore    vx1      vss  sg13_lv_nmos  w=1u    l=2u   ng=1   ; core share, 0.2 uA
+XMvx2    vx1      ncore    vx2      vss  sg13_lv_nmos  w=1u    l=2u   ng=1   ; stack unit
+XMvx3    vx2      ncore    vx3      vss  sg13_lv_nmos  w=1u    l=2u   ng=1   ; stack unit
+XMvx4    vx3      ncore    vx4      vss  sg13_lv_nmos  w=1u    l=2u   ng=1   ; stack unit
+XMvx5    vx4      ncore    vss      vss  sg13_lv_nmos  w=1u    l=2u   ng=1   ; stack unit
+XMvd     vtout    vtout    vdd      vdd  sg13_lv_pmos  w=20u   l=4u   ng=20  ; 20 units at 50 nA
 XMvs1    vs1      vtout    vdd      vdd  sg13_lv_pmos  w=1u    l=4u   ng=1   ; stack unit
 XMvs2    vs2      vtout    vs1      vdd  sg13_lv_pmos  w=1u    l=4u   ng=1   ; stack unit
 XMvs3    vs3      vtout    vs2      vdd  sg13_lv_pmos  w=1u    l=4u   ng=1   ; stack unit
@@ -149,9 +140,10 @@ XMdn     detect   ncore    rdet     vss  sg13_lv_nmos  w=8u    l=2u   ng=8   ; s
 XRdet    rdet     vss      vss           rppd          w=1u    l=600u  b=0    ; core resistor / 0.7
 
 * supply detector
-* The PMOS gate sits on the PTAT tap, and the threshold stays between 0.94 and
-* 1.0 V. On the old PTAT vout_ref it reached 1.14 V at ff, 70 C and never
-* released at 1.08 V.
+* The PMOS gate sits on the string tap halfway between vout_ref and vcmraw. The
+* tap's PTAT rise across the corners cancels most of the fall of the PMOS
+* source-gate voltage, and the threshold stays between 0.94 and 1.01 V. On
+* vout_ref it reached 1.14 V at ff, 70 C and never released at 1.08 V.
 XMvp     vdetect  vtap     vdd      vdd  sg13_lv_pmos  w=4u    l=2u   ng=1   ; unit PMOS at VDD - vtap
 XMvn     vdetect  ncore    vss      vss  sg13_lv_nmos  w=2.5u  l=2u   ng=2   ; 2.5 uA puts the threshold near 1.0 V
 
@@ -164,22 +156,8 @@ XMdc     dlysrc   pcore    vdd      vdd  sg13_lv_pmos  w=0.5u  l=5u   ng=1   ; c
 XMds     delay    okb      dlysrc   vdd  sg13_lv_pmos  w=0.5u  l=0.5u ng=1   ; charge switch
 XMdd     delay    okb      vss      vss  sg13_lv_nmos  w=0.5u  l=0.5u ng=1   ; fast reset
 XCdly    delay    vss                cap_cmim       w=20u   l=20u          ; 0.6 pF, about 7 us to the inverter threshold
-XMdz     delay    lowb     vss      vss  sg13_lv_nmos  w=0.5u  l=0.5u ng=1   ; low-supply clamp, as strong as XMdd
 XGd1     byp      delay    vdd      vss  sg13g2_inv_1
 XGd2     bias_ok  byp      vdd      vss  sg13g2_inv_1
-
-* low-supply hold
-* On a slow ramp at ss_cold the core already runs at 0.54 V while the string is
-* still low, so the supply detector passed and bias_ok followed the supply up
-* to about 0.7 V. The hold clamps the delay node until vdd is about one PMOS
-* and one NMOS threshold up (0.74 V at ss_cold), without the core.
-XMla     sup      sup      vdd      vdd  sg13_lv_pmos  w=0.5u  l=2u   ng=1   ; one PMOS threshold below vdd
-XMlb1    sup      vdd      lb1      vss  sg13_lv_nmos  w=0.15u l=20u  ng=1   ; stack of four long loads, 0.2 uA at 1.2 V
-XMlb2    lb1      vdd      lb2      vss  sg13_lv_nmos  w=0.15u l=20u  ng=1   ; stack unit
-XMlb3    lb2      vdd      lb3      vss  sg13_lv_nmos  w=0.15u l=20u  ng=1   ; stack unit
-XMlb4    lb3      vdd      vss      vss  sg13_lv_nmos  w=0.15u l=20u  ng=1   ; stack unit
-XMlc     lowb     sup      vss      vss  sg13_lv_nmos  w=0.5u  l=1u   ng=1   ; on above one NMOS threshold
-XMld     lowb     vss      vdd      vdd  sg13_lv_pmos  w=0.15u l=20u  ng=1   ; weak pull-up
 
 * wire load, estimated
 Cw1      vbn      vss      20f

@@ -5,10 +5,11 @@
 Design review of the channel plan
 =================================
 
-The plan was reviewed before any circuit existed, and again after the first
-landing. The table below holds each finding with the failing case, its
-severity, the change made in the plan or the circuit, and the bench or run
-that covers it. Cases R1 to R4 come from a second reading of the plan.
+The plan was reviewed before any circuit existed, after the first landing,
+and again after the channel landing. The table below holds each finding with
+the failing case, its severity, the change made in the plan or the circuit,
+and the bench or run that covers it. Cases R1 to R4 come from a second
+reading of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -134,6 +135,83 @@ that covers it. Cases R1 to R4 come from a second reading of the plan.
      - New sink reference; the startup bench (schematic) printed Ir of 100 to
        102 pA at tt, ss_cold and ff_hot.
      - startup bench, ir_pa at every corner
+   * - 19
+     - Above its zero the Miller amplifier of the peak loop is a flat gain of
+       8 to 13, so the crossover at 1.3 uA reaches 7 to 12 MHz and the margin
+       falls to -4.5 and -12.7 deg.
+     - high
+     - A tracking loop rebuilt to the revised plan (flat gain near 4, 220
+       kohm degeneration, crossover near 2 MHz at 1.3 uA) reached 76 to 77
+       deg at every corner but failed the whole channel at tt, so the latch
+       cell stays (listed as pending, with four recorded attempts).
+     - loops bench, pm_peak_deg at rest, 1.3 uA and reset at every corner
+   * - 20
+     - A rest current of a few hundred nA loses a growing share of small
+       peaks before the latch trips, the trip point moves with temperature,
+       and the sink leaks in hold.
+     - high
+     - Rest current near 60 nA, trip on an absolute drop of 6.25 nA through
+       a degenerated replica, every device on Ch reverse-biased in hold, in
+       the rebuilt cell, which is not adopted.
+     - peak bench: peak_error_mv, peak_rest_mv, peak_droop_mv at every corner
+       (project rows, listed as pending with the latch cell)
+   * - 21
+     - With a PTAT vout_ref the CSA rests at 0.635 V at ff, 70 C, 1.08 V, the
+       pole-zero ratio falls to 12.3 and recovery misses; the 4 fC top sits
+       above the ceiling that the high clamp sets.
+     - medium
+     - A flat bias with a weak clamp mended it (ratio 19.45, recovery
+       0.02 %, 94 mV of ceiling margin) but slowed the CSA power-up at
+       ff_hot to 57.6 us, so it is not adopted; the csa bench prints the
+       ceiling. The case stays listed as pending.
+     - csa bench and recovery bench at ff, 70 C, 1.08 V in the crossing
+       record (schematic)
+   * - 22
+     - A settle count long enough for ss_cold puts the channel bench's first
+       reset and charges inside the search, and a drift window to the end of
+       the run catches the 4 fC tail.
+     - medium
+     - Channel schedule after 300 cycles (first peak reset at 31 us, charges
+       from 37 us, a 60 us run); baseline_drift_mv from the first search
+       decision to the first charge, on vsh averaged over 0.5 us.
+     - channel bench, baseline_drift_mv at every corner (5.55 mV at tt and
+       4.94 mV at ss_cold from the peak resets, listed as pending; 0.14 and
+       0.49 mV up to the first peak reset)
+   * - 23
+     - One gate line for Mr and the Mz copies shorts vgr to vgf; ideal wire
+       loads fail LVS; a layout key on the wrapper drops the start phase.
+     - medium
+     - Mr in the Mf/Mz row with a cut gate and its own n-well; the drawn leaf
+       csa_core holds no ideal element; the start phase is the schematic leaf
+       csa_start; the layout key sits on csa_core.
+     - ``signoff run signoff/csa.toml``: drc and lvs pass, and the planted
+       fault with Mr's gate on vgf is caught by lvs
+   * - 24
+     - In the channel at tt held overshoots the vsh peak, droops about 10 mV
+       in 3 us, wanders after a reset release, and does not follow a higher
+       second pulse before the next reset.
+     - high
+     - Covered by 19 and 20; the peak bench carries a 2 fC pulse 3 us after
+       a 1 fC pulse with no reset between.
+     - peak bench (second pulse not followed with the latch cell or the
+       rebuilt cell, listed as pending); channel bench
+   * - 25
+     - ``make channel`` on a fresh clone with an empty HOME failed in the
+       plot script, because only CI built the Python environment.
+     - medium
+     - Every make target that runs Python builds build/venv from
+       requirements.txt and puts it first on PATH.
+     - a fresh-clone run of both README commands
+   * - 26
+     - The noise and recovery benches reached their operating point only
+       through the transient start, so .noise may linearise an unsettled
+       point.
+     - medium
+     - Both benches print op_drift_mv, the drift of the CSA output, vgf and
+       ir over the 10 us after the operating point, as project rows with a
+       3 mV limit.
+     - noise and recovery benches at every corner (recovery 0.0002 mV at tt
+       and 0.017 mV at ss_cold, schematic)
    * - R1
      - A weak peak reset leaves a large peak on Ch, and rising charges hide
        it.

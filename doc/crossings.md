@@ -4,7 +4,7 @@ The block benches are run outside CI at the crossings that the supply, temperatu
 
 ## 1 Run
 
-Every figure below is from the schematic. The run used the cells of the tree with the flat bias block and with the weakened high clamp of the CSA core (XMu w = 1 um, l = 4 um, see the note on the CSA ceiling), and each bench was given `--schematic`, because the CSA core has a layout key and would otherwise be simulated extracted. The make target itself builds the layout and passes no such flag. The csa bench prints the ceiling through a probe on the schematic clamp, so it needs the schematic core.
+Every figure below is from the schematic. The run used the flat bias block and the weakened high clamp of the CSA core (XMu w = 1 um, l = 4 um, see the note on the CSA ceiling), and each bench was given `--schematic`, as `make crossings` now does. Neither the flat bias nor the weak clamp is in the tree (see the note on the flat bias, not adopted): the tree keeps the PTAT bias and the drawn clamp (w = 4 um, l = 1 um). With those cells the earlier crossing record stands for the CSA and the bias, with a pole-zero ratio of 12.3, 3.4 % settling and 6.0 % undershoot at ff_hot_low, Ir from 80 to 129 pA, and bias_ok 9.3 us after 90 % of the supply at ss_cold. The crossings were not rerun with the cells of the tree after the bias was reverted.
 
 ## 2 Results
 

@@ -1,5 +1,7 @@
 # CSA ceiling at ff, 70 C, 1.08 V
 
+The bias block of this note is the flat bias, which is not adopted (see the note on it); the tree keeps the PTAT bias.
+
 The high clamp XMu (gate at vbp, source at out, drain at the input) feeds the input once the output nears vdd at power-up. Its onset follows vdd, and no Mz copies its current, so any charge it carries during a pulse is lost to the pole-zero copy. At ff, 70 C, 1.08 V the first cut lost 37 % of the 4 fC charge with a top of 0.796 V.
 
 ## Ceiling figure

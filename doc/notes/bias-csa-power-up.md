@@ -1,5 +1,7 @@
 # CSA power-up at ff_hot with the flat bias
 
+The bias block of this note is the flat bias, which is not adopted (see the note on it); the tree keeps the PTAT bias.
+
 With the flat vout_ref and vcm, the CSA power-up bench at ff_hot (tb/csa_startup.sp, schematic, private configuration) ends at 60 us with the output at 0.75 V instead of 0.54 V, and t_out_us reads 57.6. At ff_hot_low it reads 57.0 us. The same bench with the old clamp and the flat bias reads 57.3 us, and with the old bias and the weak clamp 28.1 us, so the flat bias causes it. It is not fixed.
 
 ## Cause

@@ -1,5 +1,7 @@
 # Bias: flat vout_ref and vcm
 
+The bias block of this note is the flat bias, which is not adopted (see the note on it); the tree keeps the PTAT bias.
+
 The reference string was fed by three copies of the PTAT core current, so vout_ref and vcm followed temperature and the rppd corner. The CSA output rests at vout_ref, and at ff, 70 C, 1.08 V (bcs passives) vout_ref was 0.66 V and the output 0.635 V. The string now carries the reference current of the sinks (the Vgs of a unit NMOS across an rppd resistor plus two cascoded core units) and a small PTAT share. The supply detector keeps a PTAT gate level of its own (one core copy into 505 kohm), because its threshold relies on that rise.
 
 ## Results

@@ -1,5 +1,7 @@
 # Bias: Ir across the crossings
 
+The bias block of this note is the flat bias, which is not adopted (see the note on it); the tree keeps the PTAT bias.
+
 Ir is a copy of a reference current of the form V / R, with V the sum of a unit NMOS Vgs and a PTAT term, and R an rppd resistor. The rppd corners are 234 and 286 ohm per square around 260, so Ir moves by -9 % and +11 % with the resistor corner alone. The old mix took only a fifth of its current from the core and fell with temperature, which cancelled the resistor where the resistor and temperature corners move together (ss_cold, ff_hot) but added to it at the crossings, where Ir ran from 80 pA (ff_hot_wcs) to 129 pA (ss_cold_bcs) against 100.6 pA at tt.
 
 The mix is now about 1.4 uA of Vgs / R and 1.8 uA from two cascoded core units, so V is nearly flat over temperature along the project corners, and the sink source level is 0.135 V so that the sink gates stay above vss at ff_hot.

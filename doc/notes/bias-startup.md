@@ -4,30 +4,30 @@ The startup bench (schematic) ramps the supply in 1 us and in 1 ms. For each out
 
 ## Present results
 
-Runs of the startup bench at each corner with the flat reference (signoff sim, sweeps/crossings.toml, schematic):
+Runs of the startup bench at each corner with the present block:
 
-| Figure | tt | ss_cold | ff_hot | ss_cold_bcs | ff_hot_low | ff_hot_wcs |
-|---|---|---|---|---|---|---|
-| fast_units_us | 1.28 | 1.57 | 1.16 | 1.26 | 1.57 | 0.50 |
-| fast_sinks_us (ir, i20) | 2.60 | 3.61 | 2.06 | 2.84 | 2.47 | 2.40 |
-| fast_vcm_us (vcm, vcmb) | 2.76 | 4.14 | 2.95 | 2.99 | 3.27 | 3.48 |
-| fast_vout_ref_us | 1.78 | 1.96 | 2.06 | 1.65 | 2.44 | 0.77 |
-| fast_bias_ok_us (from 90 % of the supply) | 6.92 | 9.40 | 4.91 | 6.00 | 4.13 | 8.05 |
-| bias_ok_margin_us (after the last output settles) | 4.06 | 5.16 | 1.86 | 2.91 | 0.76 | 4.47 |
-| slow_settle_us (negative: before the ramp ends) | -23.5 | -19.8 | -7.2 | -18.8 | -19.5 | -12.2 |
-| start_us | 2.76 | 4.14 | 2.95 | 2.99 | 3.27 | 3.48 |
-| ir_pa | 101.0 | 91.5 | 117.9 | 116.9 | 116.4 | 90.4 |
-| i20_ratio | 20.00 | 20.00 | 20.00 | 20.00 | 20.00 | 20.00 |
-| idd_ua (whole block, after the release) | 27.6 | 22.5 | 35.6 | 29.0 | 34.2 | 27.5 |
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| fast_units_us | 0.85 | 1.17 | 0.77 |
+| fast_sinks_us (ir, i20) | 2.41 | 3.37 | 2.77 |
+| fast_vcm_us (vcm, vcmb) | 3.08 | 4.01 | 2.94 |
+| fast_vout_ref_us | 1.28 | 1.52 | 1.64 |
+| fast_bias_ok_us (from 90 % of the supply) | 7.10 | 7.18 | 7.58 |
+| bias_ok_margin_us (after the last output settles) | 3.92 | 3.08 | 4.53 |
+| slow_settle_us (negative: before the ramp ends) | -23.5 | -19.8 | -9.5 |
+| start_us | 3.08 | 4.01 | 2.94 |
+| ir_pa | 100.6 | 102.4 | 100.0 |
+| i20_ratio | 20.00 | 20.00 | 20.00 |
+| idd_ua (whole block, after the release) | 19.4 | 15.6 | 25.3 |
 
-Every output settles within 5 us of the end of the 1 us ramp, and vcm is the last of them. bias_ok rises 0.76 us or more after the last output and at most 9.4 us after the supply reaches 90 %. On the 1 ms ramp every output settles before the ramp ends. The block draws about 8 uA more than before (the Vgs / R branch at 1.4 uA, two core units, the PTAT tap and the larger string feed), and the 1 ms ramp at ss_cold_bcs stopped on a too small timestep at the cascode node of the core share until that node got 54 fF.
+The following holds at all three corners. Every output settles within 5 us of the end of the 1 us ramp, and vcm is the last of them. Ir and the 20 Ir sink settle within 3.4 us, with at most one overshoot and no ringing. bias_ok rises 3 us or more after the last output and 7.1 to 7.6 us after the supply reaches 90 %. A separate run with a 0.5 nA step drawn from nref at 20 us (5 % of the reference, outside the bench) showed one overshoot of 9 % (tt) and 14 % (ss_cold) of the step and a plain exponential at ff_hot, settled within 1 us at tt and ss_cold and 2 us at ff_hot. On the 1 ms ramp every output settles before the ramp ends, and the run ends normally at every corner. The bench runs in about 4 s of CPU time per corner. Five fixed-seed mismatch runs at tt (seeds 1 to 5) gave start_us from 2.8 to 3.1 us, bias_ok 6.9 to 7.6 us after 90 %, Ir from 95 to 115 pA and the 20 Ir sink from 1.96 to 2.07 nA.
 
 ## Open points
 
-- The block draws 35.6 uA at ff_hot, well above the 15 to 25 uA aim.
-- vcm settles at 4.1 us at ss_cold, leaving about 0.9 us against the 5 us limit. A faster precharge needs more follower current.
-- The 'timestep too small' stop of the 1 ms ramp was met again at ss_cold_bcs, on the core's ncore node, and went away with a capacitor on the cascode node of the core share. The stop is numerical and may come back with other changes.
+- The block draws 25.3 uA at ff_hot, just above the 15 to 25 uA aim. The 4 uA precharge follower now stays on after the release.
+- vcm settles at 4.0 us at ss_cold, leaving about 1 us against the 5 us limit. A faster precharge needs more follower current.
+- The 'timestep too small' stop of the 1 ms ramp at ss_cold was not seen with this block or with the one before it, with the bench's 1 us step limit. The cause of the earlier stop was not found.
 - The mismatch of the single Ir unit (1.5 um2 of gate) is about twice that of the old 40 um unit.
-- Not run with the flat reference: the loops bench, the noise bench (vcm share), the mismatch bench and the channel bench.
+- Not run with the new block: the loops bench, the noise bench (vcm share), the csa bench with the faster Ir, and the channel bench.
 
-The design changes behind these results are described in the bias notes on sink settling, core settling, the release glitch, Ir across the corners, the flat reference, Ir across the crossings and bias_ok at low supply.
+The design changes behind these results are described in the bias notes on sink settling, core settling, the release glitch and Ir across the corners.
