@@ -227,8 +227,8 @@ reading of the plan.
        seeds of the CSA bench at tt gave a 3-sigma Mz/Mf ratio error of
        2.7 %.
      - mismatch bench, 20 fixed-seed samples at tt (schematic, CI run):
-       worst undershoot 0.29 %, recovery 1.07 % at one sample (listed as
-       pending), INL 0.29 %
+       worst undershoot 0.23 %, recovery 0.93 %, INL 0.27 %; on the
+       extracted core 0.29 %, 0.52 % and 0.21 % (scratch run)
    * - R3
      - The noise budget left out vcm.
      - high
