@@ -55,9 +55,13 @@ layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/csa.py -rd out=build/layout/csa_core.gds
 
 # whole-channel bench at typical, with its plot
+# signoff sim exits non-zero while a row of the bench is missed, so the plot is
+# drawn first and that status is passed on after it
 channel: rtl venv layout
-	signoff sim $(CONFIG) channel --corner tt
-	python3 -m measure.plot_channel build/signoff/lunex.sim.channel/spec/channel/tt/channel.raw doc/channel_tt.png
+	status=0; \
+	signoff sim $(CONFIG) channel --corner tt || status=$$?; \
+	python3 -m measure.plot_channel build/signoff/lunex.sim.channel/spec/channel/tt/channel.raw doc/channel_tt.png || exit 1; \
+	exit $$status
 
 # block benches at the crossing corners and the leakage run, outside CI;
 # a missed row is printed and the target fails after the last bench

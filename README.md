@@ -68,7 +68,7 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 
 ## 5 Commands
 
-The whole-channel bench at typical, with a plot of vsh, held and flag in `doc/channel_tt.png`:
+The whole-channel bench at typical, with a plot of vsh, held and flag in `doc/channel_tt.png`. It builds the layout and the Python environment it needs, and it exits non-zero while a row of the channel bench is missed (baseline_drift is listed in `signoff/pending`):
 
 ```
 make channel
