@@ -31,8 +31,8 @@ Xbias   vdd      0  vcm  vcmb  vout_ref  ir  iz_bias  vbn  vbp  bias_ok  bias
 Viz20   iz_bias  izs      0
 Xdut    vdd_csa  0  in  out  iz  vcm  vout_ref  ir  vbn  vbp  csa
 
-* Where gmin and source stepping fail (ss_cold_bcs with the flat bias), the
-* operating point comes from a 60 us transient at constant supply.
+* Where gmin and source stepping fail (seen at ss_cold_bcs), the operating
+* point comes from a 60 us transient at constant supply.
 .control
 optran 1 1 1 100n 60u 0
 save v(out) v(in) v(ir) v(xdut.xcore.vgf) i(Viz) i(Vcsa) @n.xdut.xcore.xmu.nsg13_lv_pmos[ids]
