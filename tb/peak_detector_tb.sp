@@ -16,7 +16,8 @@ Vi20    i20      0        0.35
 * shaper stand-in
 * Third-order pulses of 0.5 us peaking on a 0.15 V baseline at 75 mV/fC, from
 * a 1 kohm source: 0.25, 1, 2 and 4 fC, each 1 us after a peak reset, then
-* 1 fC and 2 fC 3 us apart with no reset between.
+* 1 fC and 2 fC 3 us apart with no reset between. The PWL table below is
+* written by tb/peak_pulses.py.
 Vsh     vsh_s    0        PWL(
 + 0.000u 0.150000  0.020u 0.150000  0.040u 0.150000  0.060u 0.150000  0.080u 0.150000  0.100u 0.150000
 + 0.120u 0.150000  0.140u 0.150000  0.160u 0.150000  0.180u 0.150000  0.200u 0.150000  0.220u 0.150000
