@@ -16,11 +16,17 @@ Rbl     vbl_s    vbl      1k
 Vth     vth_s    0        0.18
 Rth     vth_s    vth      1k
 
-* static logic levels of the discriminator and peak detector
+* static logic levels of the discriminator
 Vlo     lo_s     0        0
 Rlo     lo_s     lo       200
 Vhi     hi_s     0        {vdd}
 Rhi     hi_s     hi       200
+
+* peak reset through the operating point
+* Ch has no DC path once the reset is released, so the operating point is
+* taken with the peak detector in reset, and it tracks vsh from 5 us on.
+Vpr     pr_s     0        PWL(0 {vdd} 5u {vdd} 5.001u 0)
+Rpr     pr_s     peak_reset 200
 
 * detector and charges, 5 ns edges and a 10 ns top
 * The 4 fC charge comes first, from the same rest as in the recovery bench,
@@ -38,7 +44,7 @@ Xshaper vdd 0 iz vsh vcmb vbl vbn vbp                         shaper
 
 * loads: discriminator at mid code, peak detector tracking
 Xdisc   vdd 0 vsh vth vbl lo hi lo lo lo lo comp vbn vbp      discriminator
-Xpeak   vdd 0 vsh lo held vbn vbp                             peak_detector
+Xpeak   vdd 0 vsh peak_reset held vbn vbp                     peak_detector
 Xcount  count    comp     vdd  0    sg13g2_buf_1
 Cadc    held     0        5p
 Cwvsh   vsh      0        20f
