@@ -295,9 +295,17 @@ Cadc    held     0        5p
 .control
 tran 5n 31u 0 5n
 
-* rest level, 1 us after the empty reset
-meas tran rest   find v(vsh)  at=3.0u
-meas tran empty  find v(held) at=3.0u
+* baseline, 1 us after each reset and before each pulse
+meas tran vb1 find v(vsh)  at=3.0u
+meas tran hb1 find v(held) at=3.0u
+meas tran vb2 find v(vsh)  at=8.0u
+meas tran hb2 find v(held) at=8.0u
+meas tran vb3 find v(vsh)  at=13.0u
+meas tran hb3 find v(held) at=13.0u
+meas tran vb4 find v(vsh)  at=18.0u
+meas tran hb4 find v(held) at=18.0u
+meas tran vb5 find v(vsh)  at=24.0u
+meas tran hb5 find v(held) at=24.0u
 
 * held level 2 us after each peak
 meas tran vp1 max v(vsh) from=3u  to=4.5u
@@ -313,18 +321,19 @@ meas tran h5  find v(held) at=26.5u
 meas tran vp6 max v(vsh) from=27u to=28.5u
 meas tran h6  find v(held) at=29.5u
 
-* droop after the 4 fC peak
-* It is taken from 0.5 to 2.5 us after the peak, once found has risen and
-* the buffer has settled.
+* droop, 0.5 to 2.5 us after the 4 fC peak
 meas tran d0  find v(held) at=19.0u
 meas tran d2  find v(held) at=21.0u
 
-let error_025fc_mv = (h1 - vp1) * 1e3
-let error_1fc_mv = (h2 - vp2) * 1e3
-let error_2fc_mv = (h3 - vp3) * 1e3
-let error_4fc_mv = (h4 - vp4) * 1e3
-let error_1fc_first_mv = (h5 - vp5) * 1e3
-let error_2fc_second_mv = (h6 - vp6) * 1e3
+* Held and vsh are each referred to their own level before the pulse, so the
+* offset of the loop and the buffer is judged once, by the rest figure. The
+* second 2 fC pulse is referred to the level before the 1 fC pulse.
+let error_025fc_mv = ((h1 - hb1) - (vp1 - vb1)) * 1e3
+let error_1fc_mv = ((h2 - hb2) - (vp2 - vb2)) * 1e3
+let error_2fc_mv = ((h3 - hb3) - (vp3 - vb3)) * 1e3
+let error_4fc_mv = ((h4 - hb4) - (vp4 - vb4)) * 1e3
+let error_1fc_first_mv = ((h5 - hb5) - (vp5 - vb5)) * 1e3
+let error_2fc_second_mv = ((h6 - hb5) - (vp6 - vb5)) * 1e3
 let peak_error_mv = abs(error_025fc_mv)
 if abs(error_1fc_mv) > peak_error_mv
   let peak_error_mv = abs(error_1fc_mv)
@@ -341,7 +350,22 @@ end
 if abs(error_2fc_second_mv) > peak_error_mv
   let peak_error_mv = abs(error_2fc_second_mv)
 end
-let peak_rest_mv = abs(empty - rest) * 1e3
+
+* rest, the empty reset and every later one
+let rest_empty_mv = (hb1 - vb1) * 1e3
+let peak_rest_mv = abs(rest_empty_mv)
+if abs(hb2 - vb2) * 1e3 > peak_rest_mv
+  let peak_rest_mv = abs(hb2 - vb2) * 1e3
+end
+if abs(hb3 - vb3) * 1e3 > peak_rest_mv
+  let peak_rest_mv = abs(hb3 - vb3) * 1e3
+end
+if abs(hb4 - vb4) * 1e3 > peak_rest_mv
+  let peak_rest_mv = abs(hb4 - vb4) * 1e3
+end
+if abs(hb5 - vb5) * 1e3 > peak_rest_mv
+  let peak_rest_mv = abs(hb5 - vb5) * 1e3
+end
 let peak_droop_mv = abs(d2 - d0) * 1e3
 
 echo "error_025fc_mv = $&error_025fc_mv"
@@ -350,10 +374,11 @@ echo "error_2fc_mv = $&error_2fc_mv"
 echo "error_4fc_mv = $&error_4fc_mv"
 echo "error_1fc_first_mv = $&error_1fc_first_mv"
 echo "error_2fc_second_mv = $&error_2fc_second_mv"
+echo "rest_empty_mv = $&rest_empty_mv"
 echo "peak_error_mv = $&peak_error_mv"
 echo "peak_rest_mv = $&peak_rest_mv"
 echo "peak_droop_mv = $&peak_droop_mv"
 set filetype=ascii
-write peak_tb.raw v(vsh) v(held) v(xdut.hold) v(xdut.gate) v(xdut.found) v(peak_reset)
+write peak_tb.raw v(vsh) v(held) v(xdut.hold) v(xdut.gate) v(xdut.out) v(peak_reset)
 .endc
 .end
