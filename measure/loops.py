@@ -21,6 +21,10 @@ LOOPS = {
     "buffer": ("peak_detector", "xmb1", "held"),
 }
 
+# The peak detector loads vsh with its reset held, which clears Ch to vss. At
+# rest its hold node has no DC path apart from the tracker at picoamperes, and
+# the csa and pole decks then found their operating point at ss_cold only
+# through the transient fallback of ngspice.
 FRONT_END = """
 Vbl     vbl_s    0        0.15
 Rbl     vbl_s    vbl      1k
@@ -35,7 +39,7 @@ Xbias   vdd 0 vcm vcmb vout_ref ir iz vbn vbp bias_ok         bias
 {csa}
 {shaper}
 Xdisc   vdd 0 vsh vth vbl lo hi lo lo lo lo comp vbn vbp      discriminator
-Xpeak   vdd 0 vsh lo held vbn vbp                             peak_detector
+Xpeak   vdd 0 vsh hi held vbn vbp                             peak_detector
 Xcount  count    comp     vdd  0    sg13g2_buf_1
 Cadc    held     0        5p
 """
@@ -60,8 +64,9 @@ Ileak   sensor     vss        100p
 .ends detector
 """
 
-# operating points of the peak loop: rest, full tracking slope, reset
-PEAK_POINTS = [("rest", 0.0, "0"), ("tracking", 1.3e-6, "0"), ("reset", 0.0, "{vdd}")]
+# tracking currents of the peak loop, drawn from Ch by a bench sink: the tail
+# of a 0.25 fC pulse, a small pulse and the full 4 fC slope with margin
+PEAK_POINTS = [("20n", 20e-9), ("50n", 50e-9), ("2u6", 2.6e-6)]
 
 
 class LoopError(RuntimeError):
@@ -147,13 +152,13 @@ def deck(header, netlist, loop, load=0.0, reset="0"):
     return f"""loop gain of the {loop} loop
 .include {header}
 .include {netlist_path_placeholder}
-{subckt}
+{standard_cells(netlist)}{subckt}
 {DETECTOR}
 Vdd     vdd      0        {{vdd}}
 {body}
 * A shunt of 1 Tohm on every node settles the operating point of the peak
-* detector's hold node, which only gates and open switches touch once a peak
-* is found; it adds 1 pS against the 3 nS of the CSA reset at 100 pA.
+* detector's hold node, which has no DC path of its own once the tracker is
+* off; it adds 1 pS against the 3 nS of the CSA reset at 100 pA.
 .option rshunt=1e12
 {load_line}Lopen   net_open gate_open 1e12
 Copen   gate_open drive    1
@@ -174,6 +179,20 @@ echo "phase_low_deg = $&phase_low"
 
 
 netlist_path_placeholder = "{netlist}"
+
+
+def standard_cells(netlist):
+    """An include of the kit's standard cells when the netlist lacks the counter's buffer.
+
+    The netlist holds only the standard cells that the listed blocks use, and
+    no listed block uses the buffer that loads comp in the front-end decks.
+    """
+    if re.search(r"^\.subckt\s+sg13g2_buf_1\s", netlist, re.MULTILINE | re.IGNORECASE):
+        return ""
+    path = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
+    if not os.path.isfile(path):
+        raise LoopError(f"no standard-cell netlist at {path}")
+    return f".include {path}\n"
 
 
 def printed(text, name):
@@ -222,8 +241,8 @@ def run(folder, name, text):
 # power-up transient of the closed loop.
 TRANSIENT_POINT = "Transient op started"
 
-# A peak reset late in the seed clears whatever the peak detector caught of
-# the power-up, as its found state decays over tens of microseconds.
+# A peak reset late in the seed starts the hold node from vss, as after every
+# reset in use, whatever the tracker caught of the power-up.
 SEED_RESET = "PWL(0 0 45u 0 45.001u {vdd} 46u {vdd} 46.001u 0)"
 
 SEED_CONTROL = """.control
@@ -246,9 +265,6 @@ def seed_deck(text):
             line = "Vopen   net_open gate_open 0"
         elif words[:1] in (["Copen"], ["Vdrive"]):
             continue
-        elif words[:1] == ["Xpeak"]:
-            line = line.replace(" lo held ", " pr_seed held ")
-            lines.append(f"Vprs    pr_seed  0        {SEED_RESET}")
         elif words[:2] == ["Vpr", "pr_s"] and words[-1] == "0":
             line = f"Vpr     pr_s     0        {SEED_RESET}"
         elif words[:1] == [".control"]:
@@ -266,7 +282,7 @@ def node_voltages(path):
     voltages = {}
     for line in lines[start:start + count]:
         words = line.split()
-        if len(words) >= 3 and words[2] == "voltage" and "#" not in words[1] and "pr_seed" not in words[1]:
+        if len(words) >= 3 and words[2] == "voltage" and "#" not in words[1]:
             name = words[1].lower()
             voltages[name[2:-1] if name.startswith("v(") else name] = float(data[name][-1])
     if not voltages:
@@ -291,7 +307,7 @@ def main():
     netlist = open(netlist_path).read()
     spiceinit(folder)
     runs = [(loop, loop, 0.0, "0") for loop in ["csa", "pole", "filter", "buffer"]]
-    runs += [("peak", f"peak_{point}", load, reset) for point, load, reset in PEAK_POINTS]
+    runs += [("peak", f"peak_{point}", load, "0") for point, load in PEAK_POINTS]
     margins, misses, seeds = {}, [], {}
     for loop, name, load, reset in runs:
         text = deck(header, netlist, loop, load, reset).replace("{netlist}", netlist_path)

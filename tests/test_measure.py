@@ -382,6 +382,41 @@ def test_opened_net_without_gate_fails():
         loops.opened_cell(FINGERS, "amp", None, "out")
 
 
+PEAK_CELL = """.subckt peak_detector vdd vss vsh peak_reset held vbn vbp
+XM2 d2 hold tail vdd sg13_lv_pmos w=3u l=0.15u
+XMt hold gate source vdd sg13_lv_pmos w=1u l=0.25u
+XMb1 bleft held btail btail sg13_lv_pmos w=10u l=1u
+.ends peak_detector
+"""
+
+
+def test_peak_deck_draws_the_tracking_current_from_ch():
+    text = loops.deck("header.spice", PEAK_CELL, "peak", 2.6e-6)
+    assert "Iload   net_open 0 2.6e-06" in text
+    assert "XM2 d2 gate_open tail" in text
+    assert "Cadc    held " in text
+
+
+def test_buffer_deck_has_no_sink_on_ch():
+    text = loops.deck("header.spice", PEAK_CELL, "buffer", 2.6e-6)
+    assert "Iload" not in text
+    assert "Cadc    net_open " in text
+
+
+def test_standard_cells_only_where_the_buffer_is_missing(tmp_path, monkeypatch):
+    folder = tmp_path / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice"
+    folder.mkdir(parents=True)
+    (folder / "sg13g2_stdcell.spice").write_text("* cells\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert loops.standard_cells(".subckt sg13g2_buf_1 X A VDD VSS\n.ends\n") == ""
+    assert loops.standard_cells(PEAK_CELL) == f".include {folder / 'sg13g2_stdcell.spice'}\n"
+
+
+def test_standard_cells_without_the_netlist_fail(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(loops.LoopError):
+        loops.standard_cells(PEAK_CELL)
+
 CSA_NETLIST = """.subckt csa_core vdd vss in out iz vcm vout_ref ir vbnf vbpf vbp
 X0 dl in tail tail sg13_lv_pmos w=6u l=0.4u
 X1 tail vcm dr tail sg13_lv_pmos w=6u l=0.4u
