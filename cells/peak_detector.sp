@@ -59,13 +59,20 @@ XMi1p   reset_b peak_reset vdd  vdd     sg13_lv_pmos  w=1.12u l=0.13u ng=1   ; k
 * clear switch
 * Ch is cleared to vss, never into vsh. In hold the middle node is held on
 * held, so XMr1 has no drain-source voltage and a negative Vgs.
-XMr1    hold    peak_reset mid  vss     sg13_lv_nmos  w=0.5u  l=0.5u  ng=1   ; 2 pF to 1 % in about 0.2 us
+XMr1    hold    peak_reset mid  vss     sg13_lv_nmos  w=0.5u  l=0.5u  ng=1   ; clears 2 pF to 1 % within 0.1 us
 XMr2    mid     peak_reset vss  vss     sg13_lv_nmos  w=0.5u  l=0.5u  ng=1   ; copy of XMr1
 XMg     mid     reset_b held    vss     sg13_lv_nmos  w=0.3u  l=0.5u  ng=1   ; small, carries only the leakage of XMr2
 XMpu    gate    reset_b vdd     vdd     sg13_lv_pmos  w=0.3u  l=0.13u ng=1   ; tracker off in the reset, small for the gate node
 
+* buffer bias
+* The buffer takes its gates from a diode of its own. On the shared vbp line
+* the drain swing of XMb6 and XMba at a peak reset, with held falling from up
+* to 0.9 V, kicked vbp by 4 mV and moved vsh by 5 mV for over a microsecond.
+XMbn    bbias   vbn     vss     vss     sg13_lv_nmos  w=1u    l=2u    ng=1   ; one vbn unit, 1 uA
+XMbd    bbias   bbias   vdd     vdd     sg13_lv_pmos  w=4u    l=2u    ng=1   ; a vbp unit
+
 * buffer tail
-XMba    btail   vbp     vdd     vdd     sg13_lv_pmos  w=16u   l=2u    ng=4   ; four vbp units, 4 uA
+XMba    btail   bbias   vdd     vdd     sg13_lv_pmos  w=16u   l=2u    ng=4   ; four vbp units, 4 uA
 
 * buffer input pair
 XMb1    bleft   held    btail   btail   sg13_lv_pmos  w=10u   l=1u    ng=2   ; weak inversion, low Vsg for 0.5 V input at ss
@@ -77,7 +84,7 @@ XMb4    bright  bleft   vss     vss     sg13_lv_nmos  w=1u    l=1u    ng=1   ; c
 
 * buffer output stage
 XMb5    held    bright  vss     vss     sg13_lv_nmos  w=15u   l=1u    ng=3   ; 30 uA, gm for the 5 pF pole
-XMb6    held    vbp     vdd     vdd     sg13_lv_pmos  w=120u  l=2u    ng=30  ; thirty vbp units, 30 uA
+XMb6    held    bbias   vdd     vdd     sg13_lv_pmos  w=120u  l=2u    ng=30  ; thirty vbp units, 30 uA
 
 * buffer compensation
 XRzb    bright  bzero   vss     rppd    w=0.5u  l=20u   b=0                  ; 5 kohm, zero into the left half plane
