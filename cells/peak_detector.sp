@@ -29,24 +29,31 @@ XMrb    cb      tbias   vdd     vdd     sg13_lv_pmos  w=5.5u  l=1u    ng=1   ; a
 XMr3c   cb      cb      yr      vss     sg13_lv_nmos  w=1u    l=0.5u  ng=1   ; XM3c at a third of its current density
 XMr3    yr      yr      vss     vss     sg13_lv_nmos  w=4u    l=1u    ng=1   ; XM3 at a third of its current density
 
+* current source bias
+* Ib, dI and the follower current come from a diode of their own, because the
+* drains of XMib and XMfb swing at every reset and kicked the shared vbp line,
+* which no device of the cell now loads.
+XMin    ibias   vbn     vss     vss     sg13_lv_nmos  w=1u    l=2u    ng=1   ; one vbn unit, 1 uA
+XMid    ibias   ibias   vdd     vdd     sg13_lv_pmos  w=4u    l=2u    ng=1   ; a vbp unit
+
 * standing bias and NMOS diode
-XMib    out     vbp     vdd     vdd     sg13_lv_pmos  w=0.5u  l=2u    ng=1   ; an eighth of a vbp unit, Ib about 0.16 uA
-XMn     out     out     vss     vss     sg13_lv_nmos  w=0.2u  l=1.5u  ng=1   ; narrow, sets out near 0.3 V above the cascodes
+XMib    out     ibias   vdd     vdd     sg13_lv_pmos  w=0.5u  l=2u    ng=1   ; an eighth of XMid, Ib about 0.16 uA
+XMn     out     out     vss     vss     sg13_lv_nmos  w=0.2u  l=1.5u  ng=1   ; narrow, lifts out to the level of left, XM4c stays saturated
 XMm     mx      out     vss     vss     sg13_lv_nmos  w=0.2u  l=1.5u  ng=1   ; copy of XMn
-XMmc    gate    casc    mx      vss     sg13_lv_nmos  w=0.5u  l=1u    ng=1   ; holds mx near out, so XMm copies XMn within 3 %
+XMmc    gate    casc    mx      vss     sg13_lv_nmos  w=0.5u  l=1u    ng=1   ; holds mx near out, so XMm copies XMn within 2.5 %
 XMf     vss     out     casc    casc    sg13_lv_pmos  w=1u    l=0.5u  ng=1   ; follower, casc one PMOS Vsg above out
-XMfb    casc    vbp     vdd     vdd     sg13_lv_pmos  w=2u    l=10u   ng=1   ; 0.1 uA
+XMfb    casc    ibias   vdd     vdd     sg13_lv_pmos  w=2u    l=10u   ng=1   ; 0.1 uA
 
 * PMOS diode node
 * The tracker carries the amplifier current above dI. Once that current falls
 * below dI, the excess pulls the gate to vdd, above the tracker source.
-XMip    gate    vbp     vdd     vdd     sg13_lv_pmos  w=0.5u  l=2u    ng=1   ; copy of XMib
-XMdi    gate    vbp     vdd     vdd     sg13_lv_pmos  w=0.15u l=10u   ng=1   ; dI about 10 nA, 0.13 mV of offset at 75 uS
-XMp     gate    gate    source  vdd     sg13_lv_pmos  w=1u    l=0.25u ng=1   ; 0.8 fF of gate, node about 4 fF in all
+XMip    gate    ibias   vdd     vdd     sg13_lv_pmos  w=0.5u  l=2u    ng=1   ; copy of XMib
+XMdi    gate    ibias   vdd     vdd     sg13_lv_pmos  w=0.15u l=10u   ng=1   ; dI about 10 nA, 0.13 mV of offset at 75 uS
+XMp     gate    gate    source  vdd     sg13_lv_pmos  w=1u    l=0.25u ng=1   ; 0.4 fF of gate, node about 5.5 fF in all
 XMt     hold    gate    source  vdd     sg13_lv_pmos  w=1u    l=0.25u ng=1   ; copy of XMp, 2.6 uA at 0.6 V of Vsg
 
 * tracker source
-XRv     vdd     source  vss     rppd    w=0.5u  l=24.5u b=0                  ; 12.5 kohm, 0.06 V of reverse Vgs on the tracker in hold
+XRv     vdd     source  vss     rppd    w=0.5u  l=24.5u b=0                  ; 12.5 kohm, 60 to 90 mV of reverse Vgs on the tracker in hold
 XMv     source  vbn     vss     vss     sg13_lv_nmos  w=5u    l=2u    ng=5   ; five vbn units, 5 uA
 
 * hold capacitor
