@@ -59,6 +59,12 @@ XMv     source  vbn     vss     vss     sg13_lv_nmos  w=5u    l=2u    ng=5   ; f
 * hold capacitor
 XCh     hold    vss     cap_cmim        w=36.5u l=36.5u                      ; 2 pF
 
+* load on the shared vbp line
+* The cell that this one replaced loaded vbp with about 2 pF of gates. Without
+* that load the front end's power-up at ss_cold moved vsh by 0.7 mV after the
+* first search decision, so a capacitor of the same size stays on the line.
+XCbp    vbp     vdd     cap_cmim        w=36.5u l=36.5u                      ; 2 pF
+
 * reset drive
 XMi1n   reset_b peak_reset vss  vss     sg13_lv_nmos  w=0.74u l=0.13u ng=1   ; kit inverter sizes, drives gates only
 XMi1p   reset_b peak_reset vdd  vdd     sg13_lv_pmos  w=1.12u l=0.13u ng=1   ; kit inverter sizes, drives gates only

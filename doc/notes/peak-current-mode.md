@@ -15,8 +15,9 @@ The parts of the cell and their operating points at tt are listed below.
 | hold | Ch, cap_cmim 36.5 um square | 2.0 pF (1.8 to 2.2 pF over the corners) |
 | clear | XMr1 and XMr2 of 0.5/0.5 um in series, middle node on held through XMg in hold | clears to vss |
 | buffer | devices unchanged, gates of XMba and XMb6 from its own vbp-unit diode XMbd | 34 uA |
+| bias | local vbp-unit diodes XMid (current sources) and XMbd (buffer), each fed by a vbn unit, and on vbp only the 2 pF capacitor XCbp | 1 uA each |
 
-The block draws 58 uA at tt (44 uA at ss_cold, 80 uA at ff_hot).
+The block draws 59 uA at tt (45 uA at ss_cold, 82 uA at ff_hot).
 
 Two details set the accuracy of the amplifier. Its output looks into XMn, whose impedance at Ib is about 330 kohm, so the mirror under the pair must have a much higher output impedance. XM3 therefore takes its gate from the top of its cascode XM3c, XM3 and XM4 work at the same drain voltage, and the cascode gate cb comes from a replica (XMrb, XMr3c, XMr3) at a third of the current density, which places y3 and y4 about 0.1 V under the diode levels at every corner. Second, XMm works with its drain at the gate node, near 0.8 V, and XMn at 0.29 V. The kit's NMOS in weak inversion carries 20 to 30 % more at the higher drain voltage, so XMmc holds the drain of XMm near out, with its gate one PMOS Vsg above out from the follower XMf. XMm then copies XMn within 2.5 %. With the difference of XMip and XMib, whose drains also sit at the two levels, the excess left at the threshold is 2 to 5 nA of the nominal 5 to 19 nA of dI over the corners, so the offset dI/gm stays under 0.1 mV, and the excess grows by gm, about 90 nA/mV, as soon as vsh falls below its peak.
 
@@ -54,7 +55,7 @@ The droop window, 0.5 to 2.5 us after the 4 fC peak, sees vsh fall from 0.27 to 
 
 ## 4 Reset
 
-peak_reset closes XMr1 and XMr2 and clears Ch to vss within 0.1 us (60 ns to 1 % from 0.3 V at tt). XMpu holds the gate node at vdd, so the tracker is off and takes nothing from the stack. Held falls to about 44 mV, the bottom of the buffer. At the release the amplifier is fully steered, the tracker charges Ch at up to about 3 uA, and Ch reaches the vsh rest within about 0.3 us from below, so any charge from the release of the stack only changes what the loop puts back. No current flows into vsh. The buffer's gates come from its own diode, because on the shared vbp line its drain swing at a reset moved vsh by 5 mV (see the note on the buffer bias).
+peak_reset closes XMr1 and XMr2 and clears Ch to vss within 0.1 us (60 ns to 1 % from 0.3 V at tt). XMpu holds the gate node at vdd, so the tracker is off and takes nothing from the stack. Held falls to about 44 mV, the bottom of the buffer. At the release the amplifier is fully steered, the tracker charges Ch at up to about 3 uA, and Ch reaches the vsh rest within about 0.3 us from below, so any charge from the release of the stack only changes what the loop puts back. No current flows into vsh. The buffer and the current sources take their gates from local diodes, because on the shared vbp line their drain swing at a reset moved vsh by up to 5 mV (see the note on reset kicks on the shared vbp line).
 
 ## 5 Results
 
@@ -80,6 +81,19 @@ The loops bench (`signoff sim signoff/lunex.toml loops --corner X`, schematic) g
 | 50 nA | 73.1 | 75.8 | 76.1 |
 | 2.6 uA | 94.0 | 110.0 | 94.3 |
 | buffer | 89.9 | 90.9 | 88.4 |
+
+The whole channel and the linearity bench (`signoff sim signoff/lunex.toml channel --corner X` and `linearity`, schematic) gave the figures below.
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| errors | 0 | 1 | 0 | 0 |
+| baseline_drift_mv | 0.14 | 0.16 | 0.10 | 0.5 |
+| empty-reset offset (mV) | -0.37 | -0.68 | +0.05 | 1 |
+| held for 0.25, 1, 2, 4, 1 fC (mV) | 17.5, 72.0, 145.2, 291.6, 71.5 | 16.3, 66.2, 133.1, 266.6, 66.3 | 18.5, 77.8, 159.1, 322.5, 77.6 | |
+| gain_mv_fc | 72.8 | 66.0 | 80.7 | 63.75 to 86.25 |
+| inl_pct | 0.26 | 0.47 | 0.41 | 1 |
+
+The failed check at ss_cold is the 1 fC charge at 55.5 us, read as 2.27 mV of undershoot because vsh is still rising back from the 4 fC charge before it. That comes from the front end and not from the peak detector; see the note on reset kicks on the shared vbp line.
 
 Scratch runs of the block testbench outside CI gave a worst error of 2.37 mV at ss_cold with the 4 fC top at 0.49 V (85 mV/fC), and the rest offset at ss, 70 C, 1.08 V was 0.94 mV, close to its 1 mV limit, since the buffer's own offset is largest there.
 
