@@ -32,7 +32,7 @@ XMr3    yr      yr      vss     vss     sg13_lv_nmos  w=4u    l=1u    ng=1   ; X
 * current source bias
 * Ib, dI and the follower current come from a diode of their own, because the
 * drains of XMib and XMfb swing at every reset and kicked the shared vbp line,
-* which no device of the cell now loads.
+* on which no transistor of the cell now sits.
 XMin    ibias   vbn     vss     vss     sg13_lv_nmos  w=1u    l=2u    ng=1   ; one vbn unit, 1 uA
 XMid    ibias   ibias   vdd     vdd     sg13_lv_pmos  w=4u    l=2u    ng=1   ; a vbp unit
 
