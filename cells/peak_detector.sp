@@ -29,28 +29,41 @@ XMrb    cb      tbias   vdd     vdd     sg13_lv_pmos  w=5.5u  l=1u    ng=1   ; a
 XMr3c   cb      cb      yr      vss     sg13_lv_nmos  w=1u    l=0.5u  ng=1   ; XM3c at a third of its current density
 XMr3    yr      yr      vss     vss     sg13_lv_nmos  w=4u    l=1u    ng=1   ; XM3 at a third of its current density
 
+* current source bias
+* Ib, dI and the follower current come from a diode of their own, because the
+* drains of XMib and XMfb swing at every reset and kicked the shared vbp line,
+* on which no transistor of the cell now sits.
+XMin    ibias   vbn     vss     vss     sg13_lv_nmos  w=1u    l=2u    ng=1   ; one vbn unit, 1 uA
+XMid    ibias   ibias   vdd     vdd     sg13_lv_pmos  w=4u    l=2u    ng=1   ; a vbp unit
+
 * standing bias and NMOS diode
-XMib    out     vbp     vdd     vdd     sg13_lv_pmos  w=0.5u  l=2u    ng=1   ; an eighth of a vbp unit, Ib about 0.16 uA
-XMn     out     out     vss     vss     sg13_lv_nmos  w=0.2u  l=1.5u  ng=1   ; narrow, sets out near 0.3 V above the cascodes
+XMib    out     ibias   vdd     vdd     sg13_lv_pmos  w=0.5u  l=2u    ng=1   ; an eighth of XMid, Ib about 0.16 uA
+XMn     out     out     vss     vss     sg13_lv_nmos  w=0.2u  l=1.5u  ng=1   ; narrow, lifts out to the level of left, XM4c stays saturated
 XMm     mx      out     vss     vss     sg13_lv_nmos  w=0.2u  l=1.5u  ng=1   ; copy of XMn
-XMmc    gate    casc    mx      vss     sg13_lv_nmos  w=0.5u  l=1u    ng=1   ; holds mx near out, so XMm copies XMn within 3 %
+XMmc    gate    casc    mx      vss     sg13_lv_nmos  w=0.5u  l=1u    ng=1   ; holds mx near out, so XMm copies XMn within 2.5 %
 XMf     vss     out     casc    casc    sg13_lv_pmos  w=1u    l=0.5u  ng=1   ; follower, casc one PMOS Vsg above out
-XMfb    casc    vbp     vdd     vdd     sg13_lv_pmos  w=2u    l=10u   ng=1   ; 0.1 uA
+XMfb    casc    ibias   vdd     vdd     sg13_lv_pmos  w=2u    l=10u   ng=1   ; 0.1 uA
 
 * PMOS diode node
 * The tracker carries the amplifier current above dI. Once that current falls
 * below dI, the excess pulls the gate to vdd, above the tracker source.
-XMip    gate    vbp     vdd     vdd     sg13_lv_pmos  w=0.5u  l=2u    ng=1   ; copy of XMib
-XMdi    gate    vbp     vdd     vdd     sg13_lv_pmos  w=0.15u l=10u   ng=1   ; dI about 10 nA, 0.13 mV of offset at 75 uS
-XMp     gate    gate    source  vdd     sg13_lv_pmos  w=1u    l=0.25u ng=1   ; 0.8 fF of gate, node about 4 fF in all
+XMip    gate    ibias   vdd     vdd     sg13_lv_pmos  w=0.5u  l=2u    ng=1   ; copy of XMib
+XMdi    gate    ibias   vdd     vdd     sg13_lv_pmos  w=0.15u l=10u   ng=1   ; dI about 10 nA, 0.13 mV of offset at 75 uS
+XMp     gate    gate    source  vdd     sg13_lv_pmos  w=1u    l=0.25u ng=1   ; 0.4 fF of gate, node about 5.5 fF in all
 XMt     hold    gate    source  vdd     sg13_lv_pmos  w=1u    l=0.25u ng=1   ; copy of XMp, 2.6 uA at 0.6 V of Vsg
 
 * tracker source
-XRv     vdd     source  vss     rppd    w=0.5u  l=24.5u b=0                  ; 12.5 kohm, 0.06 V of reverse Vgs on the tracker in hold
+XRv     vdd     source  vss     rppd    w=0.5u  l=24.5u b=0                  ; 12.5 kohm, 60 to 90 mV of reverse Vgs on the tracker in hold
 XMv     source  vbn     vss     vss     sg13_lv_nmos  w=5u    l=2u    ng=5   ; five vbn units, 5 uA
 
 * hold capacitor
 XCh     hold    vss     cap_cmim        w=36.5u l=36.5u                      ; 2 pF
+
+* load on the shared vbp line
+* The cell that this one replaced loaded vbp with about 2 pF of gates. Without
+* that load the front end's power-up at ss_cold moved vsh by 0.7 mV after the
+* first search decision, so a capacitor of the same size stays on the line.
+XCbp    vbp     vdd     cap_cmim        w=36.5u l=36.5u                      ; 2 pF
 
 * reset drive
 XMi1n   reset_b peak_reset vss  vss     sg13_lv_nmos  w=0.74u l=0.13u ng=1   ; kit inverter sizes, drives gates only
@@ -59,13 +72,20 @@ XMi1p   reset_b peak_reset vdd  vdd     sg13_lv_pmos  w=1.12u l=0.13u ng=1   ; k
 * clear switch
 * Ch is cleared to vss, never into vsh. In hold the middle node is held on
 * held, so XMr1 has no drain-source voltage and a negative Vgs.
-XMr1    hold    peak_reset mid  vss     sg13_lv_nmos  w=0.5u  l=0.5u  ng=1   ; 2 pF to 1 % in about 0.2 us
+XMr1    hold    peak_reset mid  vss     sg13_lv_nmos  w=0.5u  l=0.5u  ng=1   ; clears 2 pF to 1 % within 0.1 us
 XMr2    mid     peak_reset vss  vss     sg13_lv_nmos  w=0.5u  l=0.5u  ng=1   ; copy of XMr1
 XMg     mid     reset_b held    vss     sg13_lv_nmos  w=0.3u  l=0.5u  ng=1   ; small, carries only the leakage of XMr2
 XMpu    gate    reset_b vdd     vdd     sg13_lv_pmos  w=0.3u  l=0.13u ng=1   ; tracker off in the reset, small for the gate node
 
+* buffer bias
+* The buffer takes its gates from a diode of its own. On the shared vbp line
+* the drain swing of XMb6 and XMba at a peak reset, with held falling from up
+* to 0.9 V, kicked vbp by 4 mV and moved vsh by 5 mV for over a microsecond.
+XMbn    bbias   vbn     vss     vss     sg13_lv_nmos  w=1u    l=2u    ng=1   ; one vbn unit, 1 uA
+XMbd    bbias   bbias   vdd     vdd     sg13_lv_pmos  w=4u    l=2u    ng=1   ; a vbp unit
+
 * buffer tail
-XMba    btail   vbp     vdd     vdd     sg13_lv_pmos  w=16u   l=2u    ng=4   ; four vbp units, 4 uA
+XMba    btail   bbias   vdd     vdd     sg13_lv_pmos  w=16u   l=2u    ng=4   ; four vbp units, 4 uA
 
 * buffer input pair
 XMb1    bleft   held    btail   btail   sg13_lv_pmos  w=10u   l=1u    ng=2   ; weak inversion, low Vsg for 0.5 V input at ss
@@ -77,7 +97,7 @@ XMb4    bright  bleft   vss     vss     sg13_lv_nmos  w=1u    l=1u    ng=1   ; c
 
 * buffer output stage
 XMb5    held    bright  vss     vss     sg13_lv_nmos  w=15u   l=1u    ng=3   ; 30 uA, gm for the 5 pF pole
-XMb6    held    vbp     vdd     vdd     sg13_lv_pmos  w=120u  l=2u    ng=30  ; thirty vbp units, 30 uA
+XMb6    held    bbias   vdd     vdd     sg13_lv_pmos  w=120u  l=2u    ng=30  ; thirty vbp units, 30 uA
 
 * buffer compensation
 XRzb    bright  bzero   vss     rppd    w=0.5u  l=20u   b=0                  ; 5 kohm, zero into the left half plane
