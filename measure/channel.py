@@ -110,8 +110,9 @@ def evaluate(data):
             failed.append(f"{charge} fC at {pulse * 1e6:.1f} us: undershoot {1e3 * (baseline - np.min(after)):.2f} mV")
 
     # idle power
-    current = -rawfile.window(time, data["i(vdd)"], *IDLE)[1]
-    power_mw = float(np.mean(current)) * vdd * 1e3
+    # The supply current is averaged over time, because the steps crowd at the
+    # clock edges, where the buffer draws its spikes.
+    power_mw = rawfile.time_average(time, -data["i(vdd)"], *IDLE) * vdd * 1e3
     figures = {"errors": len(failed), "cal_cycles": cal_cycles, "power_mw": power_mw, "trim_code": trim,
                "empty_offset_mv": 1e3 * (empty - rest), "baseline_drift_mv": drift_mv}
     for (charge, pulse, *_), amplitude in zip(CHARGES, amplitudes):

@@ -70,6 +70,12 @@ def window(time, wave, start, stop):
     return time[inside], wave[inside]
 
 
+def time_average(time, wave, start, stop):
+    """Mean of a waveform over a window, each point weighted by its share of time."""
+    times, values = window(time, wave, start, stop)
+    return float(np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2) / (times[-1] - times[0]))
+
+
 def rising_edges(time, wave, level, start, stop):
     """Times at which the waveform crosses the level upwards inside the window."""
     times, values = window(time, wave, start, stop)

@@ -16,6 +16,10 @@ UNTRIMMED = (15.0e-6, 21.0e-6)
 TRIMMED = (37.0e-6, 43.0e-6)
 CODE_READ = 36.8e-6
 
+# The bench's clock stops after the search, so a search that has not ended by
+# then would leave the trimmed ramp on the calibration reference.
+CLOCK_END = 36.5e-6
+
 
 def threshold_error(data, ramp):
     """Signed distance of the trip point from baseline + 30 mV, in volts."""
@@ -31,10 +35,20 @@ def threshold_error(data, ramp):
     return trip - baseline - THRESHOLD_ABOVE_BASELINE
 
 
+def check_done(data):
+    """Raise unless cal_done rose while the clock still ran."""
+    time = data["time"]
+    vdd = float(np.max(data["v(vdd)"]))
+    done = rawfile.rising_edges(time, data["v(cal_done)"], vdd / 2, time[0], CODE_READ)
+    if not done or done[0] > CLOCK_END:
+        raise rawfile.RawFileError(f"cal_done not high before the clock stops at {CLOCK_END * 1e6:g} us")
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     data = rawfile.read(os.path.join(folder, "trim.raw"))
     vdd = float(np.max(data["v(vdd)"]))
+    check_done(data)
     untrimmed = threshold_error(data, UNTRIMMED)
     trimmed = threshold_error(data, TRIMMED)
     code = sum((rawfile.value_at(data["time"], data[f"v(trim{bit})"], CODE_READ) > vdd / 2) << bit for bit in range(5))

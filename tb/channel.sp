@@ -26,7 +26,11 @@ Rth     vth_s    vth      1k
 * the calibration limit, so a longer settle count never overlaps a charge. The
 * first reset clears what the peak detector caught of the front end's
 * start-up transient, which lies above the 4 fC range.
-Vclk    clk_s    0        PULSE(0 {vdd} 50n 1n 1n 49n 100n)
+* The logic ignores the clock once cal_done is high, so the clock stops at the
+* calibration limit and runs again from 57.05 us for the idle power window.
+* Each clock edge through the kit buffer costs about 50 steps.
+Vclk    clk_m    0        PULSE(0 {vdd} 50n 1n 1n 49n 100n 310)
+Vclk2   clk_s    clk_m    PULSE(0 {vdd} 57.05u 1n 1n 49n 100n 30)
 Rclk    clk_s    clk      200
 Ven     en_s     0        PWL(0 0 1u {vdd})
 Ren     en_s     enable   200
@@ -37,6 +41,13 @@ Vpr     pr_s     0        PWL(0 0 31u 0 31.001u {vdd} 32u {vdd} 32.001u 0
 +                             49u 0 49.001u {vdd} 50u {vdd} 50.001u 0
 +                             54u 0 54.001u {vdd} 55u {vdd} 55.001u 0)
 Rpr     pr_s     peak_reset 200
+
+* time step marks
+* The clock's edges cut the step and the integration order every 50 ns, and
+* the held amplitudes depend on that at the 0.4 % level. This source on a
+* resistor keeps the same breakpoints while the clock is stopped.
+Vstep   step_s   0        PULSE(0 {vdd} 50n 1n 1n 49n 100n)
+Rstep   step_s   0        10k
 
 * detector and charges, 5 ns edges and 10 ns top
 Xdet    in       sensor   0   detector

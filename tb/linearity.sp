@@ -21,11 +21,19 @@ Rbl     vbl_s    vbl      1k
 Vth     vth_s    0        0.18
 Rth     vth_s    vth      1k
 
-* clock, enable held low, peak reset after power-up and before each charge
+* clock held low, enable held low, peak reset after power-up and before each charge
 * The first reset clears what the peak detector caught of the front end's
 * start-up transient, which lies above the 4 fC range.
-Vclk    clk_s    0        PULSE(0 {vdd} 50n 1n 1n 49n 100n)
+Vclk    clk_s    0        0
 Rclk    clk_s    clk      200
+
+* time step marks
+* The logic stays in reset, so the clock only cost steps in its kit buffer.
+* Its edges also cut the step and the integration order every 50 ns, and the
+* held amplitudes depend on that at the 0.3 % level. This source on a resistor
+* keeps the same breakpoints without the buffer.
+Vstep   step_s   0        PULSE(0 {vdd} 50n 1n 1n 49n 100n)
+Rstep   step_s   0        10k
 Ven     en_s     0        0
 Ren     en_s     enable   200
 Vpr     pr_s     0        PWL(0 0 20u 0 20.001u {vdd} 21u {vdd} 21.001u 0

@@ -18,7 +18,11 @@ Vth     vth_s    0        0.18
 Rth     vth_s    vth      1k
 
 * clock, enable after the untrimmed ramp
-Vclk    clk_s    0        PULSE(0 {vdd} 50n 1n 1n 49n 100n)
+* The logic is held in reset until enable and ignores the clock once cal_done
+* is high, so the clock runs only from five cycles before enable to 0.6 us
+* after cal_done (35.9 us, fixed by the cycle counts). Each clock edge through
+* the kit buffer costs about 50 steps.
+Vclk    clk_s    0        PULSE(0 {vdd} 21.05u 1n 1n 49n 100n 155)
 Rclk    clk_s    clk      200
 Ven     en_s     0        PWL(0 0 21.5u 0 21.501u {vdd})
 Ren     en_s     enable   200

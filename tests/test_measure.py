@@ -152,6 +152,21 @@ def test_good_channel_has_no_errors():
     assert figures["power_mw"] == pytest.approx(0.24)
 
 
+def test_idle_power_is_a_time_average():
+    # ten 1 ns spikes of 2 mA, each sampled 50 times, on 0.2 mA between them
+    data = synthetic_channel()
+    time = data["time"]
+    spikes = np.linspace(58.0025e-6, 59.8025e-6, 10)
+    dense = np.concatenate([np.linspace(edge, edge + 1e-9, 50) for edge in spikes])
+    guards = np.concatenate([spikes - 1e-12, spikes + 1.001e-9])
+    merged = np.union1d(time, np.concatenate([dense, guards]))
+    resampled = {name: np.interp(merged, time, wave) for name, wave in data.items() if name != "time"}
+    resampled["time"] = merged
+    resampled["i(vdd)"][np.isin(merged, dense)] = -2e-3
+    figures, _ = channel.evaluate(resampled)
+    assert figures["power_mw"] == pytest.approx((0.2e-3 + 1.8e-3 * 10e-9 / 2e-6) * VDD * 1e3, rel=1e-3)
+
+
 def test_baseline_drift_after_the_first_decision():
     figures, _ = channel.evaluate(synthetic_channel(drift=[(20e-6, 0.4e-3), (25e-6, -1.1e-3)]))
     assert figures["baseline_drift_mv"] == pytest.approx(0.7, abs=1e-6)
@@ -237,6 +252,17 @@ def test_threshold_errors_keep_their_sign(before, after):
 def test_trip_outside_the_ramp_fails():
     with pytest.raises(rawfile.RawFileError):
         trim.threshold_error(synthetic_trim(0.0, 0.020), trim.TRIMMED)
+
+
+def test_search_ended_while_the_clock_ran():
+    trim.check_done(synthetic_trim(0.0, 0.0))
+
+
+def test_search_not_ended_before_the_clock_stops_fails():
+    data = synthetic_trim(0.0, 0.0)
+    data["v(cal_done)"] = np.where(data["time"] > trim.CLOCK_END + 0.1e-6, VDD, 0.0)
+    with pytest.raises(rawfile.RawFileError):
+        trim.check_done(data)
 
 
 # synthetic slow-ramp run
