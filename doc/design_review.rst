@@ -6,10 +6,11 @@ Design review of the channel plan
 =================================
 
 The plan was reviewed before any circuit existed, after the first landing,
-and again after the channel landing. The table below holds each finding with
-the failing case, its severity, the change made in the plan or the circuit,
-and the bench or run that covers it. Cases R1 to R4 come from a second
-reading of the plan.
+again after the channel landing, and once more after the corners landing,
+when the peak detector was changed to its current-mode form. The table
+below holds each finding with the failing case, its severity, the change
+made in the plan or the circuit, and the bench or run that covers it. Cases
+R1 to R4 come from a second reading of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -82,9 +83,9 @@ reading of the plan.
      - A minimum-size reset device leaks the whole droop budget at ff_hot.
      - low
      - Long-channel switches on Ch.
-     - peak detector bench, droop_mv; the latch cell droops 0.6 to 3.3 mV/us
-       against 0.3 mV in 2 us (listed as pending); the armed version, not
-       kept, drooped at most 0.27 mV
+     - peak detector bench, peak_droop_mv; the latch cell drooped 0.6 to
+       3.3 mV/us, and the current-mode cell (finding 27) droops 0.14 to
+       0.21 mV in 2 us at the three corners (schematic)
    * - 11
      - The tracker is cut off at rest, so small peaks are held far too low.
      - high
@@ -109,9 +110,9 @@ reading of the plan.
        slow.
      - high
      - Rest current switched off after the peak; strong reset path.
-     - loops bench at rest, full slope and reset (latch cell, schematic:
-       47, -4.5 and 107 deg at tt; the full-slope margin is pending);
-       peak detector bench
+     - loops bench; the latch cell gave 47, -4.5 and 107 deg at tt at rest,
+       full slope and reset, and was replaced (finding 27); peak detector
+       bench
    * - 15
      - The vref2 divider on the filtered vcm sags it by 0.2 V.
      - high
@@ -142,9 +143,9 @@ reading of the plan.
      - high
      - A tracking loop rebuilt to the revised plan (flat gain near 4, 220
        kohm degeneration, crossover near 2 MHz at 1.3 uA) reached 76 to 77
-       deg at every corner but failed the whole channel at tt, so the latch
-       cell stays (listed as pending, with four recorded attempts).
-     - loops bench, pm_peak_deg at rest, 1.3 uA and reset at every corner
+       deg at every corner but failed the whole channel at tt. The latch
+       loop was then replaced by the current-mode cell of finding 27.
+     - loops bench, pm_peak_deg at every corner (see 32)
    * - 20
      - A rest current of a few hundred nA loses a growing share of small
        peaks before the latch trips, the trip point moves with temperature,
@@ -152,9 +153,10 @@ reading of the plan.
      - high
      - Rest current near 60 nA, trip on an absolute drop of 6.25 nA through
        a degenerated replica, every device on Ch reverse-biased in hold, in
-       the rebuilt cell, which is not adopted.
+       the rebuilt cell, which was not adopted. The current-mode cell of
+       finding 27 has no rest current into Ch and no latch.
      - peak bench: peak_error_mv, peak_rest_mv, peak_droop_mv at every corner
-       (project rows, listed as pending with the latch cell)
+       (met with the current-mode cell, see 27)
    * - 21
      - With a PTAT vout_ref the CSA rests at 0.635 V at ff, 70 C, 1.08 V, the
        pole-zero ratio falls to 12.3 and recovery misses; the 4 fC top sits
@@ -193,8 +195,9 @@ reading of the plan.
      - high
      - Covered by 19 and 20; the peak bench carries a 2 fC pulse 3 us after
        a 1 fC pulse with no reset between.
-     - peak bench (second pulse not followed with the latch cell or the
-       rebuilt cell, listed as pending); channel bench
+     - peak bench; the second pulse was not followed by the latch cell or
+       its rebuild, and is followed within 0.74 to 1.14 mV by the
+       current-mode cell (schematic); channel bench
    * - 25
      - ``make channel`` on a fresh clone with an empty HOME failed in the
        plot script, because only CI built the Python environment.
@@ -212,6 +215,77 @@ reading of the plan.
        3 mV limit.
      - noise and recovery benches at every corner (recovery 0.0002 mV at tt
        and 0.017 mV at ss_cold, schematic)
+   * - 27
+     - The latch-based peak detector at the corners held 1 and 2 fC 16 to
+       20 % low at ss_cold, and at ff_hot left held 7.1 mV high after the
+       empty reset and held 0.25 fC as 9.0 mV. Its rest sink, found latch,
+       presets and blanking each mended one case and opened another.
+     - high
+     - Classical current-mode cell: a one-stage PMOS-input amplifier into a
+       small NMOS diode, mirrored onto a PMOS diode node fed with Ib + dI,
+       and a tracker onto Ch = 2 pF. The loop is one integrator whose
+       crossover does not follow the tracking current, and the cell has no
+       rest current into Ch, latch or preset.
+     - peak bench, schematic: peak_error_mv 1.34, 1.89 and 1.77 mV at tt,
+       ss_cold and ff_hot; channel bench at every corner on the extracted
+       CSA (CI run)
+   * - 28
+     - The peak reset cleared Ch into vsh through 70 kohm, kicked vsh by -18
+       to +32 mV and set baseline_drift at 5.55 mV at tt and 11.9 mV at
+       ff_hot.
+     - high
+     - Ch is cleared to vss through a stacked switch with the tracker gate
+       held at vdd. The buffer and the current sources of the cell take
+       their gates from local diodes, because their swing at a reset moved
+       the shared vbp line and vsh by up to 5 mV.
+     - channel bench, baseline_drift_mv at every corner (0.14, 0.16 and
+       0.10 mV at tt, ss_cold and ff_hot on the schematic core; the
+       extracted figures are in the README)
+   * - 29
+     - At rest the amplifier output sits on a diode at zero current, and the
+       current lost by its mirror flows into the tracker, so held sits about
+       5 mV above the vsh rest at ff_hot.
+     - high
+     - A standing Ib of about 0.16 uA in the NMOS diode, Ib + dI into the
+       PMOS diode node, and a cascoded copy that matches the diode within
+       2.5 %.
+     - peak bench, peak_rest_mv 0.38, 0.68 and 0.07 mV at tt, ss_cold and
+       ff_hot (schematic)
+   * - 30
+     - After the peak nothing pulls the tracker gate to vdd, so held keeps
+       rising as the diode current decays.
+     - high
+     - The excess dI (about 10 nA) pulls the gate to vdd within about 0.1 us
+       of the peak. The tracker source sits 60 to 90 mV below vdd, so the
+       tracker has a reverse Vgs in hold. Ch is 2 pF.
+     - peak bench, peak_droop_mv 0.18, 0.21 and 0.14 mV at tt, ss_cold and
+       ff_hot (schematic)
+   * - 31
+     - In hold the common source follows vsh down and the hold-side input
+       couples it into Ch, 7 to 9 mV at 4 fC with a 10 um device and its
+       well on the tail.
+     - high
+     - Input wells on vdd and a 3/0.15 um pair, so the hold-side gate is
+       1.4 fF (0.07 % of Ch). The coupling, about 0.08 mV, is counted in the
+       droop budget.
+     - peak bench, peak_error_mv at 4 fC and peak_droop_mv
+   * - 32
+     - Mirror poles at small currents sit near the crossover, and a margin
+       read at 0.1 and 1.3 uA would miss the 20 nA case.
+     - medium
+     - Ib holds the NMOS pole near 35 MHz, and the PMOS diode node is about
+       5.5 fF. The margin is read at 20 nA, 50 nA and 2.6 uA of bench sink
+       on Ch.
+     - loops bench, schematic: pm_peak_deg 63.6, 67.8 and 68.8 deg at tt,
+       ss_cold and ff_hot (worst at 20 nA)
+   * - 33
+     - The noise, recovery, mismatch and leakage benches tied the peak reset
+       low, and with the new cell Ch has no strong DC path at rest.
+     - low
+     - Those benches and the front-end decks of the loops bench hold the
+       peak reset high through the operating point. The transient benches
+       release it at 5 us.
+     - noise and recovery benches, op_drift_mv at every corner; loops bench
    * - R1
      - A weak peak reset leaves a large peak on Ch, and rising charges hide
        it.
