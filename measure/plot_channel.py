@@ -26,7 +26,7 @@ def main(raw, png):
     lower.set_ylabel("V")
     lower.legend(loc="upper left")
     lower.grid(alpha=0.3)
-    upper.set_title("Channel at tt, schematic: 0.25, 1, 2, 4 and 1 fC after calibration", fontsize=10)
+    upper.set_title("Channel at tt, extracted CSA core: 0.25, 1, 2, 4 and 1 fC after calibration", fontsize=10)
     figure.tight_layout()
     figure.savefig(png, dpi=90)
 

@@ -19,34 +19,33 @@ The channel is built from the blocks below. Each analog block is one hand-writte
 
 ## 2 Results
 
-The table below gives each row of the specification and of the project at the three corners. Unless a figure says otherwise it comes from the clean-clone CI run named in section 6, on the schematic of every block, since `signoff/lunex.toml` simulates the schematic of the CSA core (see section 3). Rows that are not met, and every part not yet built, are listed in `signoff/pending`, which CI prints.
+The table below gives each row of the specification and of the project at the three corners. `signoff/lunex.toml` simulates the extracted CSA core (capacitance only) and the schematic of every other block, so every figure of a bench that holds the CSA comes from the extracted core. Unless a row says otherwise the figures come from `signoff sim signoff/lunex.toml BENCH --corner CORNER` runs of the tree at the commit of the current-mode peak detector. Rows that are not met, and every part not yet built, are listed in `signoff/pending`, which CI prints.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
+| Row | Limit | tt | ss_cold | ff_hot | Bench, netlist |
 |---|---|---|---|---|---|
-| gain | 63.75 to 86.25 mV/fC | 73.9 | 68.0 | 81.4 | linearity |
-| inl | at most 1 % | 0.30 % | **1.44 %** | 0.59 % | linearity |
-| enc | at most 120 e- | 93.4 e- | 94.4 e- | 93.6 e- | noise |
-| peaking time (printed) | 0.5 us | 544 ns | 656 ns | 450 ns | noise |
-| recovery | at most 1 % at 3 us | 0.49 % | 0.31 % | 0.18 % | recovery |
-| undershoot | at most 1 % | 0.17 % | 0.35 % | 0.05 % | recovery |
-| threshold | at most 3 mV after trim | 1.39 mV, worst of 20 fixed-seed samples at tt (untrimmed 0.09 to 14.7 mV, no end code) | | | trim |
-| calibration | at most 300 cycles | 212.5 | 237.5 | 190.5 | channel |
-| power | at most 0.4 mW at tt | 0.239 mW | | | channel |
-| function_typical, function | 0 failed checks | 0 | **2** | **3** | channel |
-| startup | at most 5 us | 2.8 us | 3.5 us | 3.5 us | startup |
-| stability (csa, pole, filter, buffer) | at least 45 deg | 76.8, 71.7, 65.3, 90.4 | 79.4, 74.0, 65.6, 91.1 | 76.0, 65.3, 67.5, 89.0 | loops |
-| stability (peak) | at least 45 deg | **-4.5** | **no figure** | **-12.7** | loops |
+| gain | 63.75 to 86.25 mV/fC | 74.0 | 67.1 | 82.1 | linearity, extracted CSA |
+| inl | at most 1 % | 0.21 % | 0.43 % | 0.35 % | linearity, extracted CSA |
+| enc | at most 120 e- | 96.2 e- | 96.6 e- | 96.4 e- | noise, extracted CSA |
+| peaking time (printed) | 0.5 us | 571 ns | 684 ns | 473 ns | noise, extracted CSA |
+| recovery | at most 1 % at 3 us | 0.38 % | 0.17 % | 0.32 % | recovery, extracted CSA |
+| undershoot | at most 1 % | 0.17 % | 0.30 % | 0.09 % | recovery, extracted CSA |
+| threshold | at most 3 mV after trim | 1.39 mV, worst of 20 fixed-seed samples at tt (untrimmed 0.09 to 14.7 mV, no end code) | | | trim, schematic, CI run of the previous landing |
+| calibration | at most 300 cycles | 212.5 | 237.5 | 190.5 | channel, extracted CSA |
+| power | at most 0.4 mW at tt | 0.242 mW | | | channel, extracted CSA |
+| function_typical, function | 0 failed checks | 0 | **1** | 0 | channel, extracted CSA |
+| startup | at most 5 us | 2.8 us | 3.5 us | 3.5 us | startup, schematic, CI run of the previous landing |
+| stability (csa, pole, filter, buffer) | at least 45 deg | 89.1, 67.4, 67.6, 89.9 | 90.1, 70.3, 66.1, 90.9 | 87.8, 62.9, 71.0, 88.4 | loops, extracted CSA |
+| stability (peak) | at least 45 deg | 63.6 | 67.8 | 68.8 | loops, schematic |
 | model, logic bench, reset test, slack, routing | | not built | | | |
-| slow_ramp_calibration (project) | at most 300 cycles after a 1 ms ramp | 163.5 | 163.5 | 163.5 | slowramp |
-| slow_ramp_threshold (project) | at most 3 mV | 1.19 mV | 0.47 mV | 1.28 mV | slowramp |
-| baseline_drift (project) | at most 0.5 mV | **5.55 mV** | **4.94 mV** | **11.9 mV** | channel |
-| noise and recovery operating points (project) | at most 3 mV | 0.28 mV | 0.017 mV | 0.010 mV | noise, recovery |
-| peak_error, peak_rest, peak_droop (project) | at most 3, 1 and 0.3 mV | **36.7**, 0.74, **3.57** mV | **53.7**, **7.60**, **3.22** mV | **24.8**, **7.50**, **9.16** mV | peak |
-| mismatch undershoot, recovery, INL (project) | at most 1 % each, 20 samples at tt | worst 0.23 %, 0.93 %, 0.27 % | | | mismatch |
+| baseline_drift (project) | at most 0.5 mV | 0.24 mV | 0.17 mV | 0.34 mV | channel, extracted CSA |
+| noise and recovery operating points (project) | at most 3 mV | 0.87 mV | 0.018 mV | 0.0004 mV | noise, recovery, extracted CSA |
+| peak_error, peak_rest, peak_droop (project) | at most 3, 1 and 0.3 mV | 1.34, 0.38, 0.18 mV | 1.89, 0.68, 0.21 mV | 1.77, 0.07, 0.14 mV | peak, schematic |
+| slow_ramp_calibration, slow_ramp_threshold (project) | at most 300 cycles, 3 mV | 163.5, 1.19 mV | 163.5, 0.47 mV | 163.5, 1.28 mV | slowramp, schematic, CI run of the previous landing |
+| mismatch undershoot, recovery, INL (project) | at most 1 % each, 20 samples at tt | see section 6 | | | mismatch, extracted CSA |
 
-Bold marks a figure that misses its limit; each is in `signoff/pending`. The stretch rows are printed and gate nothing: ENC misses 80 e- at every corner, and INL meets 0.5 % at tt only. The channel bench held 19.5, 71.1, 143.4, 290.9 and 68.3 mV for 0.25, 1, 2, 4 and 1 fC at tt. The noise bench prints the share of each main source in electrons at tt: leakage 19, Mf 25, Rf1 34, CSA pair 34, filter resistors 30, bias block (vcm and vcmb) 46. The bias share is over its budget of 20 e-, because the vcmb buffer's noise reaches vsh inside the shaper band.
+Bold marks a figure that misses its limit. The one miss is the function row at ss_cold. There the 1 fC charge that follows the 4 fC charge by 5 us sees vsh fall 0.99 mV below its level before the pulse, against 1 % of its 66 mV peak, because the slow undershoot of the 4 fC pulse (about 1 mV, 0.35 % of its peak) is still decaying (see the note on the ss_cold tail). The stretch ENC of 80 e- is missed at every corner, and the stretch INL of 0.5 % is met at every corner. The noise bench prints the share of each main source in electrons at tt: leakage 19, Mf 26, Rf1 34, CSA pair 37, filter resistors 30, bias block (vcm and vcmb) 46. The bias share is over its budget of 20 e-, because the vcmb buffer's noise reaches vsh inside the shaper band.
 
-The misses at the corners come from the peak detector. At ss_cold it holds 1 and 2 fC peaks 16 to 20 % low, and at ff_hot the empty reset leaves held 7 mV above the vsh rest. Its tracking loop has a negative margin at 1.3 uA of tracking current. Four reworks are recorded in the notes; the last, rebuilt to the revised plan, reached 76 to 77 deg at every corner but failed the whole channel at tt, so the latch cell stays. The peak resets kick vsh by tens of millivolts, which sets the baseline drift row; from the first search decision to the first peak reset the baseline holds within 0.14 mV at tt and 0.49 mV at ss_cold. The crossing and leakage runs are in `doc/crossings.md`. Figure 1 (`doc/channel_tt.png`, drawn by `measure/plot_channel.py` from a channel bench at tt, schematic) shows vsh, held, flag and cal_done.
+The peak detector is the classical configuration in its current-mode form. A one-stage PMOS-input amplifier sends its output current, on top of a standing current, into a small NMOS diode, whose copy sinks it from a small PMOS diode node fed with a slightly larger standing current. The tracker mirrors that node onto Ch = 2 pF, so the loop is one integrator whose crossover does not follow the tracking current, and the excess current turns the tracker off after the peak. peak_reset clears Ch to vss with the tracker gate held at vdd, and the loop charges Ch to the vsh rest after the release. The note on the current-mode peak detector gives its hand calculations, and the notes on the latch cell record the four reworks of the cell that it replaces. The channel bench held 17.8, 73.1, 147.3, 295.9 and 72.1 mV for 0.25, 1, 2, 4 and 1 fC at tt. Figure 1 (`doc/channel_tt.png`, drawn by `measure/plot_channel.py` from a channel bench at tt) shows vsh, held, flag and cal_done.
 
 ## 3 CSA core layout
 
@@ -60,7 +59,7 @@ The CSA core is drawn by `layout/csa.py`, a klayout.db script that places the ki
 | undershoot, printed beside it (extracted core) | at most 1 % in the models configuration | 0.20 % | 0.30 % | 0.10 % |
 | 4 fC peak at vsh (extracted core) | | 297.7 mV | 270.7 mV | 330.0 mV |
 
-The extracted core was also run in the benches of the whole front end, with the layout key on csa_core in scratch runs of `signoff sim signoff/lunex.toml BENCH`. ENC was 96.1 e- at tt and 96.6 e- at ss_cold (ff_hot not run), the CSA loop had 89.0 deg of margin at tt, and the 20-sample mismatch run at tt met its three rows (worst recovery 0.52 %, undershoot 0.29 %, INL 0.21 %). The channel at tt failed its empty-reset check (held 1.19 mV from the vsh rest 1 us after the reset, against 1 mV), because held still moves after the latch peak detector is released. The models configuration therefore keeps the schematic core, and the case is listed in `signoff/pending`.
+The models configuration `signoff/lunex.toml` carries the same layout key on csa_core, so every row of section 2 whose bench holds the CSA runs on the extracted core. The latch peak detector had kept it on the schematic, because held still moved after its release and the channel's empty-reset check missed by 0.19 mV.
 
 ## 4 Tools
 
@@ -68,7 +67,7 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 
 ## 5 Commands
 
-The whole-channel bench at typical, with a plot of vsh, held and flag in `doc/channel_tt.png`. It builds the layout and the Python environment it needs, and it exits non-zero while a row of the channel bench is missed (baseline_drift is listed in `signoff/pending`):
+The whole-channel bench at typical, with a plot of vsh, held and flag in `doc/channel_tt.png`. It builds the layout and the Python environment it needs, and it exits non-zero when a row of the channel bench is missed at tt:
 
 ```
 make channel
@@ -82,24 +81,16 @@ make test
 
 ## 6 Bench CPU time and CI
 
-The table below gives the time of each bench at tt with one ngspice thread, beside the plan's estimate. The channel and linearity figures come from the CI run below, where they ran beside other simulations; the rest were measured on an idle core.
+The table below gives the user CPU time of one run of each long bench at tt with one ngspice thread, on the extracted CSA core, before and after the clock of the logic was limited to where the logic uses it (see the note on bench time).
 
-| Bench | Estimate | Measured |
+| Bench | Before | After |
 |---|---|---|
-| channel (60 us) | 3 to 8 min | about 20 min in CI |
-| linearity | 3 to 6 min | about 25 min in CI |
-| noise | 1 min | 20 s |
-| recovery | 1 min | 25 s |
-| trim | 1 to 2 min a sample | about 4 min a sample |
-| loops | 1 min | 2.5 to 4 min (a seeded rerun of each deck whose operating point needs it) |
-| startup | 1 min | 5 s |
-| slowramp | not estimated (a clocked 1 ms run: 40 to 80 min) | 2 min 15 s of CPU |
-| mismatch | not estimated | about 30 s a sample, 20 samples |
-| peak | not estimated | about 1 min |
-| model | 3 min | not built |
+| channel (60 us) | 739 s | 477 s |
+| linearity | 740 s | 162 s |
+| trim, a sample | 200 s | 92 s |
 
-The slow-ramp bench ramps the supply over 1 ms and starts the clock five cycles before enable, which rises 2 us after the ramp. `make test` runs the sign-off of each configuration with one job per core.
+The other benches were not timed again. In the CI run of the previous landing noise and recovery took under 1.5 minutes, the loops bench 2.5 to 4 minutes, the slow-ramp bench 2.5 to 3 minutes a corner, mismatch 38 s a sample and startup 4 s. `make test` runs the sign-off of each configuration with one job per core.
 
-The last `.ci/run`, on a clean clone of commit 934b26d with an empty HOME on 8 cores, exited 0 after 48.9 minutes: pytest passed 40 tests, `signoff run signoff/csa.toml` ended SIGNOFF PASS in about 4 minutes, and `signoff run signoff/lunex.toml` ended SIGNOFF OPEN (spec 20 of 33 items, 40.9 minutes; the planted circuit fault caught) with every open item in `signoff/pending`. That is over the 30 minutes that CI aims at, mostly because the 60 us channel bench and the linearity bench each take about 20 minutes and start late in the queue; the case is listed in `signoff/pending`.
+CI_RUN_PLACEHOLDER
 
 `make crossings` runs the block benches at the crossing corners and the leakage run outside CI; its record is `doc/crossings.md`.
