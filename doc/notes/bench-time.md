@@ -19,3 +19,5 @@ The table gives the user CPU time of one run at tt, measured with `/usr/bin/time
 | trim, two samples | 401 s | 185 s | error_mv 0.149 to 0.925 in both |
 
 The runs before the change used the decks of the previous landing with the cells of the tree. Other simulations ran beside them on the machine.
+
+Two other routes were tried on the schematic core and not kept. Starting the linearity run from a DC operating point saved 20 us of run but raised every held amplitude by 3.4 mV, because held still moves by millivolts just after the empty reset, and the operating point needed source stepping at tt. A looser step control for every device (`xtrtol=7`) saved a further quarter of the trim time, but would need the whole 20-sample run to show that the discriminator does not stall at an edge. A step limit alone does not replace the breakpoints: with no clock, a 2 ns limit gave an INL of 0.383 % and a 20 ns limit 0.340 % at tt, while a 1 ns limit reproduced the clocked figures.
