@@ -19,7 +19,7 @@ The channel is built from the blocks below. Each analog block is one hand-writte
 
 ## 2 Results
 
-The table below gives each row of the specification and of the project at the three corners. `signoff/lunex.toml` simulates the extracted CSA core (capacitance only) and the schematic of every other block, so every figure of a bench that holds the CSA comes from the extracted core. Unless a row says otherwise the figures come from `signoff sim signoff/lunex.toml BENCH --corner CORNER` runs of the tree at the commit of the current-mode peak detector. Rows that are not met, and every part not yet built, are listed in `signoff/pending`, which CI prints.
+The table below gives each row of the specification and of the project at the three corners. `signoff/lunex.toml` simulates the extracted CSA core (capacitance only) and the schematic of every other block, so every figure of a bench that holds the CSA comes from the extracted core. The figures come from the clean-clone CI run named in section 6, and the same figures were printed by single-bench `signoff sim` runs of the same cells before it. Rows that are not met, and every part not yet built, are listed in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench, netlist |
 |---|---|---|---|---|---|
@@ -29,19 +29,19 @@ The table below gives each row of the specification and of the project at the th
 | peaking time (printed) | 0.5 us | 571 ns | 684 ns | 473 ns | noise, extracted CSA |
 | recovery | at most 1 % at 3 us | 0.38 % | 0.17 % | 0.32 % | recovery, extracted CSA |
 | undershoot | at most 1 % | 0.17 % | 0.30 % | 0.09 % | recovery, extracted CSA |
-| threshold | at most 3 mV after trim | 1.39 mV, worst of 20 fixed-seed samples at tt (untrimmed 0.09 to 14.7 mV, no end code) | | | trim, schematic, CI run of the previous landing |
+| threshold | at most 3 mV after trim | 1.39 mV, worst of 20 fixed-seed samples at tt (untrimmed 0.09 to 14.7 mV, no end code) | | | trim, schematic |
 | calibration | at most 300 cycles | 212.5 | 237.5 | 190.5 | channel, extracted CSA |
 | power | at most 0.4 mW at tt | 0.242 mW | | | channel, extracted CSA |
 | function_typical, function | 0 failed checks | 0 | **1** | 0 | channel, extracted CSA |
-| startup | at most 5 us | 2.8 us | 3.5 us | 3.5 us | startup, schematic, CI run of the previous landing |
+| startup | at most 5 us | 2.8 us | 3.5 us | 3.5 us | startup, schematic |
 | stability (csa, pole, filter, buffer) | at least 45 deg | 89.1, 67.4, 67.6, 89.9 | 90.1, 70.3, 66.1, 90.9 | 87.8, 62.9, 71.0, 88.4 | loops, extracted CSA |
 | stability (peak) | at least 45 deg | 63.6 | 67.8 | 68.8 | loops, schematic |
 | model, logic bench, reset test, slack, routing | | not built | | | |
 | baseline_drift (project) | at most 0.5 mV | 0.24 mV | 0.17 mV | 0.34 mV | channel, extracted CSA |
 | noise and recovery operating points (project) | at most 3 mV | 0.87 mV | 0.018 mV | 0.0004 mV | noise, recovery, extracted CSA |
 | peak_error, peak_rest, peak_droop (project) | at most 3, 1 and 0.3 mV | 1.34, 0.38, 0.18 mV | 1.89, 0.68, 0.21 mV | 1.77, 0.07, 0.14 mV | peak, schematic |
-| slow_ramp_calibration, slow_ramp_threshold (project) | at most 300 cycles, 3 mV | 163.5, 1.19 mV | 163.5, 0.47 mV | 163.5, 1.28 mV | slowramp, schematic, CI run of the previous landing |
-| mismatch undershoot, recovery, INL (project) | at most 1 % each, 20 samples at tt | see section 6 | | | mismatch, extracted CSA |
+| slow_ramp_calibration, slow_ramp_threshold (project) | at most 300 cycles, 3 mV | 163.5, 1.19 mV | 163.5, 0.47 mV | 163.5, 1.28 mV | slowramp, schematic |
+| mismatch undershoot, recovery, INL (project) | at most 1 % each, 20 samples at tt | worst 0.24 %, 0.63 %, 0.14 % | | | mismatch, extracted CSA |
 
 Bold marks a figure that misses its limit. The one miss is the function row at ss_cold. There the 1 fC charge that follows the 4 fC charge by 5 us sees vsh fall 0.99 mV below its level before the pulse, against 1 % of its 66 mV peak, because the slow undershoot of the 4 fC pulse (about 1 mV, 0.35 % of its peak) is still decaying (see the note on the ss_cold tail). The stretch ENC of 80 e- is missed at every corner, and the stretch INL of 0.5 % is met at every corner. The noise bench prints the share of each main source in electrons at tt: leakage 19, Mf 26, Rf1 34, CSA pair 37, filter resistors 30, bias block (vcm and vcmb) 46. The bias share is over its budget of 20 e-, because the vcmb buffer's noise reaches vsh inside the shaper band.
 
@@ -51,13 +51,13 @@ The peak detector is the classical configuration in its current-mode form. A one
 
 The CSA core is drawn by `layout/csa.py`, a klayout.db script that places the kit's PCells one at a time and wires them with explicit paths. `make layout` writes `build/layout/csa_core.gds`, which is never committed. The input pair is interdigitated with dummies at both ends, Mf and the twenty Mz share one vgf gate line and one n-well at out with dummies, Mr sits in the same row with a cut gate and its own n-well at vout_ref, and Cf and the twenty Cz are unit capacitors in one array with Cf at its centre and a ring of dummy units. Figure 2 (`doc/csa_layout.png`, drawn by `layout/plot.py`) shows the layout.
 
-`signoff run signoff/csa.toml` checks the drawn core alone. In the CI run of section 6 it passed DRC (kit KLayout deck), LVS and extraction (capacitance only), caught its planted layout fault, and met the recovery row on the extracted core:
+`signoff run signoff/csa.toml` checks the drawn core alone. In the CI run of section 6 it ended SIGNOFF PASS. It passed DRC (kit KLayout deck), LVS and extraction (capacitance only), caught its planted layout fault, and met the recovery row on the extracted core:
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| recovery (extracted core) | at most 1 % | 0.25 % | 0.14 % | 0.10 % |
-| undershoot, printed beside it (extracted core) | at most 1 % in the models configuration | 0.20 % | 0.30 % | 0.10 % |
-| 4 fC peak at vsh (extracted core) | | 297.7 mV | 270.7 mV | 330.0 mV |
+| recovery (extracted core) | at most 1 % | 0.37 % | 0.17 % | 0.32 % |
+| undershoot, printed beside it (extracted core) | at most 1 % in the models configuration | 0.17 % | 0.30 % | 0.09 % |
+| 4 fC peak at vsh (extracted core) | | 297.2 mV | 270.7 mV | 328.0 mV |
 
 The models configuration `signoff/lunex.toml` carries the same layout key on csa_core, so every row of section 2 whose bench holds the CSA runs on the extracted core. The latch peak detector had kept it on the schematic, because held still moved after its release and the channel's empty-reset check missed by 0.19 mV.
 
@@ -91,6 +91,6 @@ The table below gives the user CPU time of one run of each long bench at tt with
 
 The other benches were not timed again. In the CI run of the previous landing noise and recovery took under 1.5 minutes, the loops bench 2.5 to 4 minutes, the slow-ramp bench 2.5 to 3 minutes a corner, mismatch 38 s a sample and startup 4 s. `make test` runs the sign-off of each configuration with one job per core.
 
-CI_RUN_PLACEHOLDER
+The last `.ci/run`, on a clean clone of commit 68113ad with an empty HOME on 8 cores, exited 0 after 27.1 minutes of wall time and 128 CPU minutes. pytest passed 47 tests, `signoff run signoff/csa.toml` ended SIGNOFF PASS, and `signoff run signoff/lunex.toml` ended SIGNOFF OPEN (spec 26 of 33 items in 20.6 minutes, the planted circuit fault caught in 4.9 minutes) with every open item in `signoff/pending`. The run meets the 30 minutes that CI aims at, but not the 25 minutes that leave room for the model, logic and flow benches, and the case is listed in `signoff/pending`. The commits after it change only the README, the pending list and one note.
 
 `make crossings` runs the block benches at the crossing corners and the leakage run outside CI; its record is `doc/crossings.md`.
