@@ -226,7 +226,7 @@ R1 to R4 come from a second reading of the plan.
        and a tracker onto Ch = 2 pF. The loop is one integrator whose
        crossover does not follow the tracking current, and the cell has no
        rest current into Ch, latch or preset.
-     - peak bench, schematic: peak_error_mv 1.34, 1.89 and 1.77 mV at tt,
+     - peak bench, schematic: peak_error_mv 1.72, 2.57 and 1.71 mV at tt,
        ss_cold and ff_hot; channel bench at every corner on the extracted
        CSA (CI run)
    * - 28

@@ -325,15 +325,13 @@ meas tran h6  find v(held) at=29.5u
 meas tran d0  find v(held) at=19.0u
 meas tran d2  find v(held) at=21.0u
 
-* Held and vsh are each referred to their own level before the pulse, so the
-* offset of the loop and the buffer is judged once, by the rest figure. The
-* second 2 fC pulse is referred to the level before the 1 fC pulse.
-let error_025fc_mv = ((h1 - hb1) - (vp1 - vb1)) * 1e3
-let error_1fc_mv = ((h2 - hb2) - (vp2 - vb2)) * 1e3
-let error_2fc_mv = ((h3 - hb3) - (vp3 - vb3)) * 1e3
-let error_4fc_mv = ((h4 - hb4) - (vp4 - vb4)) * 1e3
-let error_1fc_first_mv = ((h5 - hb5) - (vp5 - vb5)) * 1e3
-let error_2fc_second_mv = ((h6 - hb5) - (vp6 - vb5)) * 1e3
+* held against the vsh peak, offsets of the loop and the buffer included
+let error_025fc_mv = (h1 - vp1) * 1e3
+let error_1fc_mv = (h2 - vp2) * 1e3
+let error_2fc_mv = (h3 - vp3) * 1e3
+let error_4fc_mv = (h4 - vp4) * 1e3
+let error_1fc_first_mv = (h5 - vp5) * 1e3
+let error_2fc_second_mv = (h6 - vp6) * 1e3
 let peak_error_mv = abs(error_025fc_mv)
 if abs(error_1fc_mv) > peak_error_mv
   let peak_error_mv = abs(error_1fc_mv)

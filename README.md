@@ -39,7 +39,7 @@ The table below gives each row of the specification and of the project at the th
 | model, logic bench, reset test, slack, routing | | not built | | | |
 | baseline_drift (project) | at most 0.5 mV | 0.24 mV | 0.17 mV | 0.34 mV | channel, extracted CSA |
 | noise and recovery operating points (project) | at most 3 mV | 0.87 mV | 0.018 mV | 0.0004 mV | noise, recovery, extracted CSA |
-| peak_error, peak_rest, peak_droop (project) | at most 3, 1 and 0.3 mV | 1.34, 0.38, 0.18 mV | 1.89, 0.68, 0.21 mV | 1.77, 0.07, 0.14 mV | peak, schematic |
+| peak_error, peak_rest, peak_droop (project) | at most 3, 1 and 0.3 mV | 1.72, 0.38, 0.18 mV | 2.57, 0.68, 0.21 mV | 1.71, 0.07, 0.14 mV | peak, schematic |
 | slow_ramp_calibration, slow_ramp_threshold (project) | at most 300 cycles, 3 mV | 163.5, 1.19 mV | 163.5, 0.47 mV | 163.5, 1.28 mV | slowramp, schematic |
 | mismatch undershoot, recovery, INL (project) | at most 1 % each, 20 samples at tt | worst 0.24 %, 0.63 %, 0.14 % | | | mismatch, extracted CSA |
 

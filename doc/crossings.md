@@ -26,7 +26,7 @@ The table gives the figures of each bench at each crossing. Bold marks a figure 
 | shaper_tb, peaking (ns) | 619 | 425 | 425 | 617 |
 | discriminator_tb, LSB (mV) | 2.12 | 2.26 | 2.21 | 2.03 |
 | discriminator_tb, trim range (mV) | -33.4 to 32.2 | -35.7 to 34.4 | -35.1 to 33.5 | -32.4 to 30.7 |
-| peak_detector_tb, peak_error_mv | 1.89 | 1.17 | 1.79 | 2.28 |
+| peak_detector_tb, peak_error_mv | 2.57 | 1.90 | 1.83 | 2.24 |
 | peak_detector_tb, peak_rest_mv | 0.68 | 0.73 | 0.04 | 0.04 |
 | peak_detector_tb, peak_droop_mv | 0.21 | 0.19 | 0.13 | 0.15 |
 | recovery, settle_pct | 0.34 | 0.88 | **3.07** | 0.31 |
@@ -36,7 +36,7 @@ The Ir row is judged against +/-15 % of about 101 pA, its value at tt. The peak 
 
 ## 3 Mended
 
-The peak detector met none of its targets at the crossings with the latch cell, mostly through its rest error (up to 8 mV). The current-mode cell meets all three of its rows at every crossing, with a worst error of 2.28 mV at ff_hot_wcs. An earlier record made with a flat bias and a weakened clamp, neither of which is in the tree, mended the ff_hot_low case (pole-zero ratio 19.45, recovery 0.02 %), but that bias slowed the CSA power-up at ff_hot to 57.6 us and was not adopted (see the note on the flat bias, not adopted).
+The peak detector met none of its targets at the crossings with the latch cell, mostly through its rest error (up to 8 mV). The current-mode cell meets all three of its rows at every crossing, with a worst error of 2.57 mV at ss_cold. An earlier record made with a flat bias and a weakened clamp, neither of which is in the tree, mended the ff_hot_low case (pole-zero ratio 19.45, recovery 0.02 %), but that bias slowed the CSA power-up at ff_hot to 57.6 us and was not adopted (see the note on the flat bias, not adopted).
 
 ## 4 Still listed
 

@@ -35,7 +35,7 @@ The loop-gain deck of the loops bench, run with its crossing printed, reads 5.0 
 
 The non-dominant poles are the two diode nodes. The PMOS diode node at 20 nA has gm = 17.5 nA / (1.3 x 25.9 mV) = 0.52 uS on about 5.5 fF (two gates of 0.4 fF, the drains of XMp, XMip, XMdi, XMmc and XMpu, the overlap of XMt and 1 fF of wire), a pole at 15 MHz (14.8 MHz in that deck), which costs 18 deg at fc. At 50 nA the pole is twice as high. The NMOS diode node has 3 uS on about 12 fF, a pole near 35 MHz and 7 deg. The hand estimate of the margin at 20 nA is 90 - 18 - 7 - 1 = 64 deg, and the bench gives 63.6 deg.
 
-The loop lags a rising pulse by tau = 1 / (2 pi fc) = 32 ns. A first-order follower with this tau, integrated numerically over the 0.5 us pulse shape, holds 4 fC (300 mV) about 1.9 mV low and 0.25 fC 0.1 mV low. The bench gives -1.34 mV at tt and -1.89 mV at ss_cold, where fc is 4.4 MHz.
+The loop lags a rising pulse by tau = 1 / (2 pi fc) = 32 ns. A first-order follower with this tau, integrated numerically over the 0.5 us pulse shape, holds 4 fC (300 mV) about 1.9 mV low and 0.25 fC 0.1 mV low. Referred to the level before the pulse, the bench gives -1.34 mV at tt and -1.89 mV at ss_cold, where fc is 4.4 MHz.
 
 ## 3 Hold and droop
 
@@ -59,17 +59,17 @@ peak_reset closes XMr1 and XMr2 and clears Ch to vss within 0.1 us (60 ns to 1 %
 
 ## 5 Results
 
-The block testbench (`signoff sim signoff/lunex.toml peak --corner X`, schematic) gives the figures below, in mV, with held and vsh each referred to their level before the pulse.
+The block testbench (`signoff sim signoff/lunex.toml peak --corner X`, schematic) gives the figures below, in mV, as held minus the vsh peak, so the offset of the loop and the buffer is included.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| 0.25 fC | -0.28 | -0.25 | -0.44 | |
-| 1 fC | -0.46 | -0.49 | -0.79 | |
-| 2 fC | -0.74 | -0.89 | -1.13 | |
-| 4 fC | -1.34 | -1.89 | -1.77 | |
-| 1 fC after the 4 fC reset | -0.46 | -0.50 | -0.79 | |
-| 2 fC 3 us after 1 fC, no reset | -0.74 | -0.91 | -1.14 | |
-| peak_error_mv | 1.34 | 1.89 | 1.77 | 3 |
+| 0.25 fC | -0.66 | -0.93 | -0.37 | |
+| 1 fC | -0.84 | -1.18 | -0.72 | |
+| 2 fC | -1.12 | -1.58 | -1.06 | |
+| 4 fC | -1.72 | -2.57 | -1.71 | |
+| 1 fC after the 4 fC reset | -0.84 | -1.18 | -0.72 | |
+| 2 fC 3 us after 1 fC, no reset | -1.13 | -1.59 | -1.07 | |
+| peak_error_mv | 1.72 | 2.57 | 1.71 | 3 |
 | peak_rest_mv | 0.38 | 0.68 | 0.07 | 1 |
 | peak_droop_mv | 0.18 | 0.21 | 0.14 | 0.3 |
 
@@ -82,7 +82,7 @@ The loops bench (`signoff sim signoff/lunex.toml loops --corner X`, schematic) g
 | 2.6 uA | 94.0 | 110.0 | 94.3 |
 | buffer | 89.9 | 90.9 | 88.4 |
 
-The whole channel and the linearity bench (`signoff sim signoff/lunex.toml channel --corner X` and `linearity`, schematic) gave the figures below.
+The whole channel and the linearity bench (`signoff sim signoff/lunex.toml channel --corner X` and `linearity`, schematic CSA core) gave the figures below.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
@@ -95,8 +95,8 @@ The whole channel and the linearity bench (`signoff sim signoff/lunex.toml chann
 
 The failed check at ss_cold is the 1 fC charge at 55.5 us, read as 2.27 mV of undershoot because vsh is still rising back from the 4 fC charge before it. That comes from the front end and not from the peak detector; see the note on reset kicks on the shared vbp line.
 
-Scratch runs of the block testbench outside CI gave a worst error of 2.37 mV at ss_cold with the 4 fC top at 0.49 V (85 mV/fC), and the rest offset at ss, 70 C, 1.08 V was 0.94 mV, close to its 1 mV limit, since the buffer's own offset is largest there.
+Scratch runs of the block testbench outside CI gave a worst error of 2.37 mV at ss_cold, referred to the level before the pulse, with the 4 fC top at 0.49 V (85 mV/fC), and the rest offset at ss, 70 C, 1.08 V was 0.94 mV, close to its 1 mV limit, since the buffer's own offset is largest there.
 
 ## 6 Benches
 
-The block testbench refers held and vsh to their levels 1 us after each reset, just before the pulse, so the offset of the loop and the buffer is judged once, by peak_rest_mv, which takes the worst of the five resets. The loops bench opens the loop at the gate of XM2 and draws the tracking current from Ch with a bench sink. In the front-end decks it now holds the peak reset high, since at rest the hold node has no DC path apart from the tracker at picoamperes, and the csa and pole decks at ss_cold found their operating point only through the transient fallback of ngspice. It also includes the kit's standard cells where the netlist lacks the buffer that loads comp, which the latch cell used to bring in.
+The block testbench reads held against the vsh peak, offsets included, and peak_rest_mv takes the worst of the five resets, each read 1 us after the reset. The loops bench opens the loop at the gate of XM2 and draws the tracking current from Ch with a bench sink. In the front-end decks it now holds the peak reset high, since at rest the hold node has no DC path apart from the tracker at picoamperes, and the csa and pole decks at ss_cold found their operating point only through the transient fallback of ngspice. It also includes the kit's standard cells where the netlist lacks the buffer that loads comp, which the latch cell used to bring in.
