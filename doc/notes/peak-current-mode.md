@@ -93,7 +93,7 @@ The whole channel and the linearity bench (`signoff sim signoff/lunex.toml chann
 | gain_mv_fc | 72.8 | 66.0 | 80.7 | 63.75 to 86.25 |
 | inl_pct | 0.26 | 0.47 | 0.41 | 1 |
 
-The failed check at ss_cold is the 1 fC charge at 55.5 us, read as 2.27 mV of undershoot because vsh is still rising back from the 4 fC charge before it. That comes from the front end and not from the peak detector; see the note on reset kicks on the shared vbp line.
+The failed check at ss_cold is the 1 fC charge at 55.5 us, read as 2.27 mV of undershoot because vsh is still rising back from the 4 fC charge before it. That comes from the front end and not from the peak detector; see the note on the undershoot of the 1 fC charge after 4 fC at ss_cold.
 
 Scratch runs of the block testbench outside CI gave a worst error of 2.37 mV at ss_cold, referred to the level before the pulse, with the 4 fC top at 0.49 V (85 mV/fC), and the rest offset at ss, 70 C, 1.08 V was 0.94 mV, close to its 1 mV limit, since the buffer's own offset is largest there.
 
