@@ -91,6 +91,6 @@ The table below gives the user CPU time of one run of each long bench at tt with
 
 The other benches were not timed again. In the CI run of the previous landing noise and recovery took under 1.5 minutes, the loops bench 2.5 to 4 minutes, the slow-ramp bench 2.5 to 3 minutes a corner, mismatch 38 s a sample and startup 4 s. `make test` runs the sign-off of each configuration with one job per core.
 
-The last `.ci/run`, on a clean clone of commit 68113ad with an empty HOME on 8 cores, exited 0 after 27.1 minutes of wall time and 128 CPU minutes. pytest passed 47 tests, `signoff run signoff/csa.toml` ended SIGNOFF PASS, and `signoff run signoff/lunex.toml` ended SIGNOFF OPEN (spec 26 of 33 items in 20.6 minutes, the planted circuit fault caught in 4.9 minutes) with every open item in `signoff/pending`. The run meets the 30 minutes that CI aims at, but not the 25 minutes that leave room for the model, logic and flow benches, and the case is listed in `signoff/pending`. The commits after it change only the README, the pending list and one note.
+The last `.ci/run`, on a clean clone of commit 550543d with an empty HOME on 8 cores, exited 0 after 19.1 minutes of wall time and 107 CPU minutes. pytest passed 47 tests, `signoff run signoff/csa.toml` ended SIGNOFF PASS, and `signoff run signoff/lunex.toml` ended SIGNOFF OPEN (spec 26 of 33 items in 13.8 minutes, the planted circuit fault caught in 3.7 minutes) with every open item in `signoff/pending`. An earlier clean-clone run of commit 68113ad, with other simulations beside it, took 27.1 minutes.
 
 `make crossings` runs the block benches at the crossing corners and the leakage run outside CI; its record is `doc/crossings.md`.
