@@ -286,6 +286,12 @@ R1 to R4 come from a second reading of the plan.
        peak reset high through the operating point. The transient benches
        release it at 5 us.
      - noise and recovery benches, op_drift_mv at every corner; loops bench
+   * - 34
+     - No user document named the input charge polarity, the reference
+       levels or the enable rule on a slow supply ramp.
+     - low
+     - Section 1.1 of the README states all three.
+     - document only, no run
    * - R1
      - A weak peak reset leaves a large peak on Ch, and rising charges hide
        it.

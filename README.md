@@ -17,6 +17,14 @@ The channel is built from the blocks below. Each analog block is one hand-writte
  [bias: beta multiplier, start-up] --> vbn, vbp, vcm, vcmb, vout_ref, Ir, 20 Ir, bias_ok
 ```
 
+### 1.1 Operating conditions
+
+The supply runs from 1.08 to 1.32 V and the temperature from 0 to 70 C. The input charge is negative (electron collection), so the CSA output rises with each photon. The channel does not process positive charge.
+
+The references vbl and vth come from the bench through 1 kohm. Every figure in this document holds at vbl = 0.15 V with vth 30 mV above it. With vbl at mid-supply the peak detector clips, because its PMOS inputs and those of the discriminator lose their headroom.
+
+Enable may be tied high only where the supply ramp ends before the settle count ends (ramps of up to 10 us). On a slower ramp enable must rise after the supply has settled, because with enable tied high the trim search runs while the supply is still rising and trims to a shifted baseline. With enable tied high a 100 us ramp fails. The slow-ramp bench raises enable after a 1 ms ramp.
+
 ## 2 Results
 
 The table below gives each row of the specification and of the project at the three corners. `signoff/lunex.toml` simulates the extracted CSA core (capacitance only) and the schematic of every other block, so every figure of a bench that holds the CSA comes from the extracted core. The figures come from the clean-clone CI run named in section 6, and the same figures were printed by single-bench `signoff sim` runs of the same cells before it. Rows that are not met, and every part not yet built, are listed in `signoff/pending`, which CI prints.
