@@ -38,17 +38,21 @@ def amplitudes(data):
     return [rawfile.value_at(time, held, FIRST_SLOT + n * SLOT + READ_AFTER) - empty for n in range(len(ORDER))]
 
 
+def figures(charges, measured):
+    """Figures of one run, as printed: held amplitudes, gain, offset and INL."""
+    slope, offset, worst = fit(charges, measured)
+    out = {f"held_{str(charge).replace('.', 'p')}fc_mv": 1e3 * amplitude
+           for charge, amplitude in zip(charges, measured)}
+    out.update(gain_mv_fc=1e3 * slope, offset_mv=1e3 * offset,
+               inl_pct=100 * abs(worst), inl_signed_pct=100 * worst)
+    return out
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     data = rawfile.read(os.path.join(folder, "linearity.raw"))
-    measured = amplitudes(data)
-    slope, offset, worst = fit(ORDER, measured)
-    for charge, amplitude in zip(ORDER, measured):
-        print(f"held_{str(charge).replace('.', 'p')}fc_mv = {1e3 * amplitude:.6g}")
-    print(f"gain_mv_fc = {1e3 * slope:.6g}")
-    print(f"offset_mv = {1e3 * offset:.6g}")
-    print(f"inl_pct = {100 * abs(worst):.6g}")
-    print(f"inl_signed_pct = {100 * worst:.6g}")
+    for name, value in figures(ORDER, amplitudes(data)).items():
+        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":
