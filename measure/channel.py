@@ -27,6 +27,7 @@ CHARGES = [  # (fC, pulse, read, end of window)
     (1.0, 55.5e-6, 58.0e-6, 59.0e-6),
 ]
 CALIBRATED_BY = 31e-6
+FLAG_LEAD = 0.2e-6
 IDLE = (57.9e-6, 59.9e-6)
 
 # The baseline that the search nulls must hold from its first decision until
@@ -100,7 +101,7 @@ def evaluate(data):
         expected = GAIN_MV_FC * 1e-3 * charge
         if abs(amplitude - expected) > GAIN_TOLERANCE * expected:
             failed.append(f"{charge} fC at {pulse * 1e6:.1f} us: held {1e3 * amplitude:.1f} mV, expected {1e3 * expected:.1f} mV")
-        edges = rawfile.rising_edges(time, flag, vdd / 2, pulse - 0.2e-6, end)
+        edges = rawfile.rising_edges(time, flag, vdd / 2, pulse - FLAG_LEAD, end)
         wanted = 1 if charge > VTH_ABOVE_BASELINE_FC else 0
         if len(edges) != wanted:
             failed.append(f"{charge} fC at {pulse * 1e6:.1f} us: {len(edges)} flags, expected {wanted}")
@@ -108,6 +109,18 @@ def evaluate(data):
         peak = float(np.max(rawfile.window(time, vsh, pulse, pulse + 1.5e-6)[1])) - baseline
         if peak > 0 and baseline - float(np.min(after)) > UNDERSHOOT_SHARE * peak:
             failed.append(f"{charge} fC at {pulse * 1e6:.1f} us: undershoot {1e3 * (baseline - np.min(after)):.2f} mV")
+
+    # flags with no charge
+    # The count starts half a clock before cal_done, because the flag buffer can
+    # cross mid-supply a little ahead of the cal_done buffer on a shared edge.
+    if done:
+        start = done[0] - CLOCK_PERIOD / 2
+        if rawfile.value_at(time, flag, start) > vdd / 2:
+            failed.append(f"flag already high at {start * 1e6:.4f} us, before cal_done")
+        windows = [(pulse - FLAG_LEAD, end) for _, pulse, _, end in CHARGES]
+        for edge in rawfile.rising_edges(time, flag, vdd / 2, start, time[-1]):
+            if not any(opens <= edge <= closes for opens, closes in windows):
+                failed.append(f"flag at {edge * 1e6:.4f} us with no charge")
 
     # idle power
     # The supply current is averaged over time, because the steps crowd at the
