@@ -85,7 +85,10 @@ module lunex_calib (
       endcase
     end
 
-  assign cal      = reset_n && (state != READY);
+  // cal falls as the last decision is taken and cal_done rises DONE_CYCLES
+  // later. comp stays high at the end of most searches and falls only after
+  // the reference has moved to vth, so the flag gate must not open before.
+  assign cal      = reset_n && (state == SETTLE || state == SEARCH);
   assign cal_done = reset_n && (state == READY);
 
   // The flag passes comp through a gate without a synchroniser, because the
