@@ -292,6 +292,13 @@ R1 to R4 come from a second reading of the plan.
      - low
      - Section 1.1 of the README states all three.
      - document only, no run
+   * - 35
+     - cal fell as cal_done rose, so the comparator delay passed as a flag
+       with no charge (10.6 ns at tt).
+     - low
+     - cal falls two cycles before cal_done.
+     - channel bench fails any flag edge with no charge (none at tt,
+       ss_cold, ff_hot); Icarus case test
    * - R1
      - A weak peak reset leaves a large peak on Ch, and rising charges hide
        it.
