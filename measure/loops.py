@@ -19,6 +19,7 @@ LOOPS = {
     "filter": ("shaper", "xmf1", "fn"),
     "peak": ("peak_detector", "xm2", "hold"),
     "buffer": ("peak_detector", "xmb1", "held"),
+    "vcmb": ("bias", "xmb1", "vcmb"),
 }
 
 # The peak detector loads vsh with its reset held, which clears Ch to vss. At
@@ -35,7 +36,7 @@ Rlo     lo_s     lo       200
 Vhi     hi_s     0        {vdd}
 Rhi     hi_s     hi       200
 Xdet    in       sensor   0   detector
-Xbias   vdd 0 vcm vcmb vout_ref ir iz vbn vbp bias_ok         bias
+{bias}
 {csa}
 {shaper}
 Xdisc   vdd 0 vsh vth vbl lo hi lo lo lo lo comp vbn vbp      discriminator
@@ -43,6 +44,8 @@ Xpeak   vdd 0 vsh hi held vbn vbp                             peak_detector
 Xcount  count    comp     vdd  0    sg13g2_buf_1
 Cadc    held     0        5p
 """
+
+BIAS = "Xbias   vdd 0 vcm vcmb vout_ref ir iz vbn vbp bias_ok         bias"
 
 PEAK = """
 Vsh     vsh_s    0        0.15
@@ -137,14 +140,21 @@ def deck(header, netlist, loop, load=0.0, reset="0"):
                        "vbnf": "vbnf", "vbpf": "vbpf"}
             start = csa.split("\n")[1].replace(" 0 in ", " 0 net_open ")
             csa = instance("Xcore", cell, ports, extra, {**common, **mapping}) + "\n" + start
-            body = FRONT_END.format(csa=csa, shaper=shaper, vdd="{vdd}").replace("Xdet    in ", "Xdet    net_open ")
+            body = FRONT_END.format(bias=BIAS, csa=csa, shaper=shaper, vdd="{vdd}").replace("Xdet    in ", "Xdet    net_open ")
+        elif cell == "bias":
+            # vcmb keeps its whole load: the shaper's pole stage input and its
+            # vref2 divider with the 10 pF reference capacitor
+            mapping = {"vcm": "vcm", "vout_ref": "vout_ref", "ir": "ir", "i20": "iz", "bias_ok": "bias_ok"}
+            bias = instance("Xbias", cell, ports, extra, {**common, **mapping})
+            shaper = shaper.replace(" vcmb ", " net_open ")
+            body = FRONT_END.format(bias=bias, csa=csa, shaper=shaper, vdd="{vdd}")
         else:
             mapping = {"iz": "iz", "vsh": "vsh", "vcmb": "vcmb", "vbl": "vbl"}
             if net == "iz":
                 mapping["iz"] = "net_open"
                 csa = csa.replace(" iz ", " net_open ")
             shaper = instance("Xshaper", cell, ports, extra, {**common, **mapping})
-            body = FRONT_END.format(csa=csa, shaper=shaper, vdd="{vdd}")
+            body = FRONT_END.format(bias=BIAS, csa=csa, shaper=shaper, vdd="{vdd}")
             if net == "iz":
                 body = body.replace("ir iz vbn", "ir net_open vbn")
         probe = "net_open"
@@ -306,7 +316,7 @@ def main():
     netlist_path = os.environ["SIGNOFF_NETLIST"]
     netlist = open(netlist_path).read()
     spiceinit(folder)
-    runs = [(loop, loop, 0.0, "0") for loop in ["csa", "pole", "filter", "buffer"]]
+    runs = [(loop, loop, 0.0, "0") for loop in ["csa", "pole", "filter", "buffer", "vcmb"]]
     runs += [("peak", f"peak_{point}", load, "0") for point, load in PEAK_POINTS]
     margins, misses, seeds = {}, [], {}
     for loop, name, load, reset in runs:
