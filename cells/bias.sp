@@ -122,6 +122,10 @@ XMir     ir       vgsink   vsink    vss  sg13_lv_nmos  w=0.15u l=10u  ng=1   ; s
 XMi20    i20      vgsink   vsink    vss  sg13_lv_nmos  w=3u    l=10u  ng=20  ; 20 sink units
 
 * vcmb buffer
+* The long mirror loads put a pole near 8 MHz on bd1, and vcmb carries the
+* gates of both shaper input pairs, about 0.75 pF. The zero-nulling resistor
+* is about twice 1/gm of XMbo, so its zero sits in the left half-plane near
+* the crossing and takes back the phase of both poles.
 XMbt     btail    pcore    vdd      vdd  sg13_lv_pmos  w=32u   l=4u   ng=16  ; 4 uA tail, for the noise of vcmb
 XMb1     bd1      vcmb     btail    vdd  sg13_lv_pmos  w=20u   l=2u   ng=4   ; feedback input, 40 um2 against flicker noise
 XMb2     bo1      vcm      btail    vdd  sg13_lv_pmos  w=20u   l=2u   ng=4   ; vcm input, copy of XMb1
@@ -129,8 +133,8 @@ XMbl1    bd1      bd1      vss      vss  sg13_lv_nmos  w=4u    l=8u   ng=2   ; m
 XMbl2    bo1      bd1      vss      vss  sg13_lv_nmos  w=4u    l=8u   ng=2   ; copy of XMbl1
 XMbo     vcmb     bo1      vss      vss  sg13_lv_nmos  w=4u    l=1u   ng=4   ; 4 uA with margin for the divider current
 XMbp     vcmb     pcore    vdd      vdd  sg13_lv_pmos  w=32u   l=4u   ng=16  ; 4 uA source
-XCbm     bo1      bm                 cap_cmim       w=18u   l=18u          ; Miller compensation
-XRbm     bm       vcmb     vss           rppd          w=1u    l=40u  b=0    ; zero nulling
+XCbm     bo1      bm                 cap_cmim       w=25u   l=25u          ; 0.94 pF Miller, crossing 5 to 7 MHz
+XRbm     bm       vcmb     vss           rppd          w=1u    l=160u b=0    ; 41 kohm, zero in the left half-plane
 
 * current detector
 * The detector repeats the core with its resistor scaled by 1/0.7, so its
