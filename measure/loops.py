@@ -142,8 +142,8 @@ def deck(header, netlist, loop, load=0.0, reset="0"):
             csa = instance("Xcore", cell, ports, extra, {**common, **mapping}) + "\n" + start
             body = FRONT_END.format(bias=BIAS, csa=csa, shaper=shaper, vdd="{vdd}").replace("Xdet    in ", "Xdet    net_open ")
         elif cell == "bias":
-            # vcmb keeps its whole load: the shaper's pole stage input and its
-            # vref2 divider with the 10 pF reference capacitor
+            # vcmb keeps its whole load, the pole stage input and the vref2
+            # divider of the shaper
             mapping = {"vcm": "vcm", "vout_ref": "vout_ref", "ir": "ir", "i20": "iz", "bias_ok": "bias_ok"}
             bias = instance("Xbias", cell, ports, extra, {**common, **mapping})
             shaper = shaper.replace(" vcmb ", " net_open ")
