@@ -89,6 +89,8 @@ The other benches gave these figures with the fix.
 | startup, start_us | 2.80 us | 3.54 us | 3.53 us |
 | slowramp, cal_cycles | 163.5 | 163.5 | 163.5 |
 | slowramp, error_mv | 1.19 mV | 0.47 mV | 1.28 mV |
+| channel, power_mw | 0.242 mW | | |
+| channel, errors, cal_cycles | 0, 212.5 | | |
 | shaper_tb (crossings configuration), gain_mv_fc | 75.78 | 68.50 | 84.08 |
 | shaper_tb, inl_pct | 0.060 % | 0.046 % | 0.161 % |
 | shaper_tb, undershoot_pct | 0.084 % | 0.068 % | 0.094 % |
