@@ -91,6 +91,7 @@ The other benches gave these figures with the fix.
 | slowramp, error_mv | 1.19 mV | 0.47 mV | 1.28 mV |
 | channel, power_mw | 0.242 mW | | |
 | channel, errors, cal_cycles | 0, 212.5 | | |
+| linearity, gain_mv_fc, inl_pct | 74.02, 0.216 % | | |
 | shaper_tb (crossings configuration), gain_mv_fc | 75.78 | 68.50 | 84.08 |
 | shaper_tb, inl_pct | 0.060 % | 0.046 % | 0.161 % |
 | shaper_tb, undershoot_pct | 0.084 % | 0.068 % | 0.094 % |
