@@ -90,10 +90,10 @@ The other benches gave these figures with the fix.
 | slowramp, cal_cycles | 163.5 | 163.5 | 163.5 |
 | slowramp, error_mv | 1.19 mV | 0.47 mV | 1.28 mV |
 | channel, power_mw | 0.242 mW | | |
-| channel, errors, cal_cycles | 0, 212.5 | | |
+| channel, errors, cal_cycles | 0, 212.5 | 1, 237.5 | |
 | linearity, gain_mv_fc, inl_pct | 74.02, 0.216 % | | |
 | shaper_tb (crossings configuration), gain_mv_fc | 75.78 | 68.50 | 84.08 |
 | shaper_tb, inl_pct | 0.060 % | 0.046 % | 0.161 % |
 | shaper_tb, undershoot_pct | 0.084 % | 0.068 % | 0.094 % |
 
-Before the fix the noise bench gave 96.23 e- at tt with a bias share of 46.25 e-. The share falls by 14 e- because the buffer noise no longer peaks near 9 MHz, where the filter stage passes vref2, and so vcmb, to vsh with little attenuation. The recovery bench at 1.08 V and 70 C gave 3.12, 2.51 and 2.99 % settling and 4.12, 2.54 and 5.81 % undershoot before the fix. The shaper bench at tt gave 75.84 mV/fC, 0.060 % INL and 0.083 % undershoot before the fix.
+Before the fix the noise bench gave 96.23 e- at tt with a bias share of 46.25 e-. The share falls by 14 e- because the buffer noise no longer peaks near 9 MHz, where the filter stage passes vref2, and so vcmb, to vsh with little attenuation. The recovery bench at 1.08 V and 70 C gave 3.12, 2.51 and 2.99 % settling and 4.12, 2.54 and 5.81 % undershoot before the fix. The failed check of the channel bench at ss_cold is the known one, the 1 fC charge at 55.5 us with 0.99 mV of undershoot, the same figure as before the fix. The shaper bench at tt gave 75.84 mV/fC, 0.060 % INL and 0.083 % undershoot before the fix.
