@@ -30,7 +30,7 @@ The 10 kohm nulling resistor is below 1/gm of XMbo, so the compensation zero lay
 
 ## 3 Fix
 
-XRbm is now 41 kohm (rppd, 1 um by 160 um), about twice 1/gm of XMbo, so the zero lies in the left half-plane near 8 MHz and makes up for the mirror pole. XCbm is now 0.94 pF (25 um by 25 um), which brings the crossing down to 5 to 7 MHz. No bias current changed, so the supply power is the same. The area of XCbm rises from 324 to 625 um2.
+XRbm is now 41 kohm (rppd, 1 um by 160 um), about twice 1/gm of XMbo, so the zero lies in the left half-plane near 8 MHz and makes up for the mirror pole. XCbm is now 0.94 pF (25 um by 25 um), which brings the crossing down to 5 to 7 MHz. The fix is the first attempt on the row. No bias current changed, so the supply power is the same. The area of XCbm rises from 324 to 625 um2.
 
 The candidates below were compared in scratch runs of the loops deck of the vcmb loop (extracted CSA).
 
@@ -96,4 +96,4 @@ The other benches gave these figures with the fix.
 | shaper_tb, inl_pct | 0.060 % | 0.046 % | 0.161 % |
 | shaper_tb, undershoot_pct | 0.084 % | 0.068 % | 0.094 % |
 
-Before the fix the noise bench gave 96.23 e- at tt with a bias share of 46.25 e-. The share falls by 14 e- because the buffer noise no longer peaks near 9 MHz, where the filter stage passes vref2, and so vcmb, to vsh with little attenuation. The recovery bench at 1.08 V and 70 C gave 3.12, 2.51 and 2.99 % settling and 4.12, 2.54 and 5.81 % undershoot before the fix. The failed check of the channel bench at ss_cold is the known one, the 1 fC charge at 55.5 us with 0.99 mV of undershoot, the same figure as before the fix. The shaper bench at tt gave 75.84 mV/fC, 0.060 % INL and 0.083 % undershoot before the fix.
+Before the fix the noise bench gave 96.23 e- at tt with a bias share of 46.25 e-. The share falls by 14 e-, most likely because the buffer noise no longer peaks near 9 MHz, where the filter stage passes vref2, and so vcmb, to vsh with little attenuation. The recovery bench at 1.08 V and 70 C gave 3.12, 2.51 and 2.99 % settling and 4.12, 2.54 and 5.81 % undershoot before the fix. The failed check of the channel bench at ss_cold is the known one, the 1 fC charge at 55.5 us with 0.99 mV of undershoot, the same figure as before the fix. The shaper bench at tt gave 75.84 mV/fC, 0.060 % INL and 0.083 % undershoot before the fix.
