@@ -92,6 +92,7 @@ The other benches gave these figures with the fix.
 | channel, power_mw | 0.242 mW | | |
 | channel, errors, cal_cycles | 0, 212.5 | 1, 237.5 | |
 | linearity, gain_mv_fc, inl_pct | 74.02, 0.216 % | | |
+| mismatch, worst undershoot, recovery, INL of 20 samples | 0.238, 0.639, 0.144 % | | |
 | shaper_tb (crossings configuration), gain_mv_fc | 75.78 | 68.50 | 84.08 |
 | shaper_tb, inl_pct | 0.060 % | 0.046 % | 0.161 % |
 | shaper_tb, undershoot_pct | 0.084 % | 0.068 % | 0.094 % |
