@@ -299,6 +299,13 @@ R1 to R4 come from a second reading of the plan.
      - cal falls two cycles before cal_done.
      - channel bench fails any flag edge with no charge (none at tt,
        ss_cold, ff_hot); Icarus case test
+   * - 36
+     - The vcmb buffer rang near 9 MHz, 19 to 30 deg of margin at the
+       corners.
+     - high
+     - Nulling resistor 10 to 41 kohm, zero in the left half-plane. Miller
+       capacitor 0.49 to 0.94 pF.
+     - loops bench, pm_vcmb_deg at every corner; kick deck
    * - R1
      - A weak peak reset leaves a large peak on Ch, and rising charges hide
        it.
