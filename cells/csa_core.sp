@@ -53,12 +53,6 @@ XMbd     vcn      vcn      vss      vss   sg13_lv_nmos  w=1u    l=4u    ng=1   ;
 XCf      in       out                     cap_cmim      w=4.03u l=4.03u        ; 25 fF, 40 mV/fC
 XMf      in       vgf      out      out   sg13_lv_pmos  w=2u    l=18u   ng=1   ; 36 um2 for 0.5 mV pair sigma, weak inversion to 1 nA
 
-* high clamp
-* At power-up the detector leakage leaves the input below vcm with the output
-* at vdd and the reset off. The clamp feeds the input once the output is
-* within a saturation voltage of vdd, and is off for every pulse.
-XMu      in       vbp      out      vdd   sg13_lv_pmos  w=4u    l=1u    ng=1   ; about 2 uA with the output at vdd
-
 * ------------------------------------------------------------------------------
 * replica bias of the reset gate
 * ------------------------------------------------------------------------------

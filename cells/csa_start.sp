@@ -41,6 +41,16 @@ XMxb     xd       out      xtail    vdd   sg13_lv_pmos  w=2u    l=2u    ng=1   ;
 XMxd     xd       xd       vss      vss   sg13_lv_nmos  w=0.3u  l=1u    ng=1   ; mirror input, small gate
 XMxm     in       xd       lateb    vss   sg13_lv_nmos  w=0.3u  l=1u    ng=1   ; mirror output, source lifted to vdd after the start
 
+* high clamp
+* At power-up the detector leakage leaves the input below vcm with the output
+* at vdd and the reset off. The clamp feeds the input once the output is within
+* a saturation voltage of vdd. When the start phase ends its source is cut from
+* the output and pulled to vss, because at 1.08 V and 70 C its onset lay within
+* reach of a 4 fC pulse, and no Mz copies the charge it takes.
+XMu      in       vbp      us       vdd   sg13_lv_pmos  w=4u    l=1u    ng=1   ; about 2 uA with the output at vdd
+XMue     us       lateb    out      vdd   sg13_lv_pmos  w=1u    l=0.5u  ng=1   ; clamp enable
+XMuz     us       lateb    vss      vss   sg13_lv_nmos  w=0.15u l=1u    ng=1   ; holds the cut source low, so the well leakage of us does not reach the input
+
 * placement shut-off
 * The mirror output leaked up to 1 nA at ff_hot with its gate at vss. Once r2
 * is within about 0.2 V of vdd the tail is gone, and the mirror output is cut

@@ -35,7 +35,7 @@ Xdut    vdd_csa  0  in  out  iz  vcm  vout_ref  ir  vbn  vbp  csa
 * point comes from a 60 us transient at constant supply.
 .control
 optran 1 1 1 100n 60u 0
-save v(out) v(in) v(ir) v(xdut.xcore.vgf) i(Viz) i(Vcsa) @n.xdut.xcore.xmu.nsg13_lv_pmos[ids]
+save v(out) v(in) v(ir) v(xdut.xcore.vgf) i(Viz) i(Vcsa) @n.xdut.xstart.xmu.nsg13_lv_pmos[ids]
 tran 10n 115u 0 20n
 
 * rest levels and supply
@@ -104,7 +104,7 @@ let qz_spread_pct = 100 * (max(max(pzl1, pzl2), max(pzl3, pzl4)) - min(min(pzl1,
 * The 20 fC charge drives the output into the high clamp. The ceiling is the
 * output level where the clamp current reaches the 100 pA of the reset, since
 * no Mz copies it. Each 38 mV below it (70 C) the clamp takes e times less.
-let iclamp = @n.xdut.xcore.xmu.nsg13_lv_pmos[ids]
+let iclamp = @n.xdut.xstart.xmu.nsg13_lv_pmos[ids]
 meas tran t_ceiling when iclamp=100p rise=1 from=100u
 meas tran ceiling_v find v(out) at=t_ceiling
 let top4_v = peak4
