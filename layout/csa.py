@@ -32,7 +32,6 @@ SIZES = {
     "Mbq": ("pmos", 4,      2,      1,  1),    # one vbp unit
     "Mbd": ("nmos", 1,      4,      1,  1),    # sets vcn
     "Mf":  ("pmos", 2,      18,     1,  1),    # feedback device
-    "Mu":  ("pmos", 4,      1,      1,  1),    # high clamp
     "Mr":  ("pmos", 2,      18,     1,  1),    # replica of Mf
     "Mat": ("pmos", 16,     2,      4,  1),    # replica amplifier tail
     "Maa": ("pmos", 1,      0.5,    1,  1),    # replica amplifier input
@@ -72,7 +71,6 @@ NETS = {
     "Mbq": ("vcn",    "vbpf",   "vdd",      "vdd"),
     "Mbd": ("vcn",    "vcn",    "vss",      "vss"),
     "Mf":  ("in",     "vgf",    "out",      "out"),
-    "Mu":  ("in",     "vbp",    "out",      "vdd"),
     "Mr":  ("ir",     "vgr",    "vout_ref", "vout_ref"),
     "Mat": ("atail",  "vbp",    "vdd",      "vdd"),
     "Maa": ("ad",     "ir",     "atail",    "atail"),
@@ -109,7 +107,7 @@ ROWS = [
     ["tap", "Mad", "Mam", "Mal", "tap", "Mg1", "tap", "Mg2", "tap", "Mbn", "Mbd", "tap",
      "Msl", "tap", "Msl", "tap", "Msr", "tap", "Msr", "tap",
      "Mcl", "tap", "Mcl", "tap", "Mcr", "tap", "Mcr", "tap"],
-    ["well vdd", "tap", "Mu", "tap", "Mh1", "tap", "Mh2", "tap", "Mat", "Mbp", "Mbq", "tap",
+    ["well vdd", "tap", "Mh1", "tap", "Mh2", "tap", "Mat", "Mbp", "Mbq", "tap",
      "Mpl", "Mpr", "tap", "Mml", "tap", "Mmr", "tap", "Mt", "tap", "Mt", "tap", "Mt", "tap"],
     ["well atail", "tap", "Maa", "Mab", "tap",
      "well tail", "tap", "dummy M1 tail", "M1", "M2", "M1", "M2", "tap",
