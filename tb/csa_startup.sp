@@ -39,7 +39,7 @@ Cadc    held     0        5p
 Cwvsh   vsh      0        20f
 
 .control
-save v(out) v(ir) v(xcsa.xcore.vgf) i(Viz)
+save v(out) v(ir) v(xcsa.xcore.vgf) i(Viz) v(vdd) v(xcsa.xstart.lateb) @n.xcsa.xstart.xmu.nsg13_lv_pmos[ids]
 tran 20n 60u 0 50n
 
 * final values from the last 2 us
@@ -63,6 +63,16 @@ meas tran out_12 find v(out)      at=12u
 meas tran vgf_12 find v(xcsa.xcore.vgf) at=12u
 meas tran ir_12  find v(ir)       at=12u
 meas tran iz_12  find i(Viz)      at=12u
+
+* end of the clamp, and the output and clamp current once calibration is done
+meas tran vdd_fin find v(vdd) at=59u
+let half = vdd_fin / 2
+meas tran t_cut when v(xcsa.xstart.lateb)=$&half rise=1 from=2u
+meas tran out_25 find v(out) at=25u
+meas tran clamp_25 find @n.xcsa.xstart.xmu.nsg13_lv_pmos[ids] at=25u
+let t_cut_us    = 1e6 * t_cut
+let clamp_25_pa = 1e12 * clamp_25
+
 let out_err12_mv = 1e3 * (out_12 - out_fin)
 let vgf_err12_mv = 1e3 * (vgf_12 - vgf_fin)
 let ir_err12_mv  = 1e3 * (ir_12 - ir_fin)
@@ -81,5 +91,8 @@ echo "out_err12_mv = $&out_err12_mv"
 echo "vgf_err12_mv = $&vgf_err12_mv"
 echo "ir_err12_mv = $&ir_err12_mv"
 echo "iz_err12_na = $&iz_err12_na"
+echo "t_cut_us = $&t_cut_us"
+echo "out_25 = $&out_25"
+echo "clamp_25_pa = $&clamp_25_pa"
 .endc
 .end

@@ -100,15 +100,18 @@ let pzl_mean = (pzl1 + pzl2 + pzl3 + pzl4) / 4
 let qz_spread_fast_pct = 100 * (max(max(pzs1, pzs2), max(pzs3, pzs4)) - min(min(pzs1, pzs2), min(pzs3, pzs4))) / pzs_mean
 let qz_spread_pct = 100 * (max(max(pzl1, pzl2), max(pzl3, pzl4)) - min(min(pzl1, pzl2), min(pzl3, pzl4))) / pzl_mean
 
-* ceiling
-* The 20 fC charge drives the output into the high clamp. The ceiling is the
-* output level where the clamp current reaches the 100 pA of the reset, since
-* no Mz copies it. Each 38 mV below it (70 C) the clamp takes e times less.
+* clamp current during the pulses
+* The high clamp is cut once the start phase ends, so from then on it should
+* carry nothing at the 4 fC top. Its peak and its charge are printed, since no
+* Mz copies that charge. The 20 fC charge drives the output to the rail.
 let iclamp = @n.xdut.xstart.xmu.nsg13_lv_pmos[ids]
-meas tran t_ceiling when iclamp=100p rise=1 from=100u
-meas tran ceiling_v find v(out) at=t_ceiling
-let top4_v = peak4
-let ceiling_margin_mv = 1e3 * (ceiling_v - top4_v)
+meas tran clamp4_peak  max   iclamp from=80u   to=85u
+meas tran clamp4_q     integ iclamp from=79.9u to=99.9u
+meas tran clamp20_peak max   iclamp from=100u  to=115u
+let top4_v     = peak4
+let clamp4_pa  = 1e12 * clamp4_peak
+let clamp4_pct = 100 * clamp4_q / 4f
+let clamp20_pa = 1e12 * clamp20_peak
 
 let csa_ua     = i_csa * 1e6
 let iz_rest_na = iz_rest * 1e9
@@ -134,7 +137,8 @@ echo "qz_spread_pct = $&qz_spread_pct"
 echo "pz_ratio = $&pz_ratio"
 echo "out_max = $&out_max"
 echo "top4_v = $&top4_v"
-echo "ceiling_v = $&ceiling_v"
-echo "ceiling_margin_mv = $&ceiling_margin_mv"
+echo "clamp4_pa = $&clamp4_pa"
+echo "clamp4_pct = $&clamp4_pct"
+echo "clamp20_pa = $&clamp20_pa"
 .endc
 .end
