@@ -60,6 +60,14 @@ XMf      in       vgf      out      out   sg13_lv_pmos  w=2u    l=18u   ng=1   ;
 XMr      ir       vgr      vout_ref vout_ref sg13_lv_pmos w=2u  l=18u   ng=1   ; copy of XMf, well at its source like XMf
 XCr      ir       vss                     cap_cmim      w=5.7u  l=5.7u         ; 50 fF, below it the gate coupling of XMr closes a positive loop
 
+* floor on the replica gate
+* At 1.08 V, vcm is still rising when the hold on ir ends. Without a floor the
+* amplifier drove vgr to vss, the channel of XMr pulled ir and vout_ref down
+* with it, and when vgr swung back the channel charge left ir above vout_ref,
+* which held the reset off for about 100 us. XMq keeps vgr within about a
+* threshold of vout_ref and carries about 2 nA in regulation.
+XMq      vgr      vgr      vout_ref vout_ref sg13_lv_pmos w=1u  l=0.5u  ng=1   ; about 18 times the W/L of XMr
+
 * The amplifier has a low gain and a low output impedance, because ir is
 * already an integrator at 100 pA and a second one at vgr would oscillate.
 XMat     atail    vbp      vdd      vdd   sg13_lv_pmos  w=16u   l=2u    ng=4   ; four vbp units, 4 uA

@@ -49,7 +49,7 @@ XMxm     in       xd       lateb    vss   sg13_lv_nmos  w=0.3u  l=1u    ng=1   ;
 * reach of a 4 fC pulse, and no Mz copies the charge it takes.
 XMu      in       vbp      us       vdd   sg13_lv_pmos  w=4u    l=1u    ng=1   ; about 2 uA with the output at vdd
 XMue     us       lateb    out      vdd   sg13_lv_pmos  w=1u    l=0.5u  ng=1   ; clamp enable
-XMuz     us       lateb    vss      vss   sg13_lv_nmos  w=0.15u l=1u    ng=1   ; holds the cut source low, so the well leakage of us does not reach the input
+XMuz     us       lateb    vss      vss   sg13_lv_nmos  w=0.15u l=4u    ng=1   ; holds the cut source low, so the well leakage of us does not reach the input
 
 * placement shut-off
 * The mirror output leaked up to 1 nA at ff_hot with its gate at vss. Once r2

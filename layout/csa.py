@@ -33,6 +33,7 @@ SIZES = {
     "Mbd": ("nmos", 1,      4,      1,  1),    # sets vcn
     "Mf":  ("pmos", 2,      18,     1,  1),    # feedback device
     "Mr":  ("pmos", 2,      18,     1,  1),    # replica of Mf
+    "Mq":  ("pmos", 1,      0.5,    1,  1),    # floor on the replica gate
     "Mat": ("pmos", 16,     2,      4,  1),    # replica amplifier tail
     "Maa": ("pmos", 1,      0.5,    1,  1),    # replica amplifier input
     "Mab": ("pmos", 1,      0.5,    1,  1),    # copy of Maa
@@ -78,6 +79,7 @@ NETS = {
     "Mad": ("ad",     "ad",     "vss",      "vss"),
     "Mam": ("vgr",    "ad",     "vss",      "vss"),
     "Mal": ("vgr",    "vgr",    "vss",      "vss"),
+    "Mq":  ("vgr",    "vgr",    "vout_ref", "vout_ref"),
     "Mg1": ("vgr",    "vdd",    "vgm",      "vss"),
     "Mg2": ("vgm",    "vdd",    "vgf",      "vss"),
     "Mh1": ("vgr",    "vss",    "vgm",      "vdd"),
@@ -113,7 +115,7 @@ ROWS = [
      "well tail", "tap", "dummy M1 tail", "M1", "M2", "M1", "M2", "tap",
      "M2", "M1", "M2", "M1", "dummy M1 tail", "tap",
      "well dl", "tap", "Mkl", "tap", "well dr", "tap", "Mkr", "tap"],
-    ["well vout_ref", "tap", "Mr", "tap",
+    ["well vout_ref", "tap", "Mr", "Mq", "tap",
      "well out", "tap", "dummy Mz out", "tap", "Mf", "tap"]
     + sum([["Mz", "tap"] for _ in range(20)], [])
     + ["dummy Mz out", "tap"],
