@@ -50,3 +50,46 @@ Three changes were tried on the replica overcharge, with the clamp of attempt 3 
 A longer hold leaves the replica loop too little time to settle before the placement ends. A stronger floor carries more current in regulation and slowed the last millivolts of the replica loop at ff_hot. With the kept floor the output at 1.08 V and 70 C approaches its rest from below with the reset time constant, so it is 10 to 14 mV low 25 us after the ramp, and a pulse at that time has more room below vdd, not less.
 
 ## 5 Results
+The runs below are on the cells of commit b0a4645. Recovery, noise, loops and linearity use the extracted core (capacitance only), the csa and power-up benches the schematic.
+
+The recovery bench at the three corners of the sign-off, from `signoff run signoff/csa.toml` (which passed DRC, LVS, extraction and its layout fault), is given in the table below with the figures of the previous sign-off beside it.
+
+| Corner | settle_pct | undershoot_pct | Before |
+|---|---|---|---|
+| tt | 0.26 | 0.19 | 0.37, 0.17 |
+| ss_cold | 0.07 | 0.30 | 0.17, 0.30 |
+| ff_hot | 0.26 | 0.11 | 0.32, 0.09 |
+
+The recovery bench at 1.08 V and 70 C and at the crossings, from `signoff sim signoff/lunex.toml recovery --corner tt,ss_cold,ff_hot --at vdd=1.08 --at temp=70` and `signoff sim sweeps/crossings.toml recovery --corner ss_cold_bcs,ff_hot_low,ff_hot_wcs` (ff at 1.32 V and 0 C with `--corner ff_hot --at temp=0`), is given below.
+
+| Process, supply, temperature, passives | settle_pct | undershoot_pct |
+|---|---|---|
+| tt, 1.08 V, 70 C | 0.04 | 0.08 |
+| ss, 1.08 V, 70 C, wcs | 0.03 | 0.08 |
+| ff, 1.08 V, 70 C, bcs (ff_hot_low) | 0.23 | 0.15 |
+| ss, 1.08 V, 0 C, bcs (ss_cold_bcs) | 0.29 | 0.25 |
+| ss, 1.08 V, 70 C, bcs | 0.14 | 0.30 |
+| ff, 1.32 V, 70 C, wcs (ff_hot_wcs) | 0.22 | 0.13 |
+| ff, 1.08 V, 70 C, wcs | 0.04 | 0.09 |
+| ff, 1.32 V, 0 C, bcs | 0.46 | 0.29 |
+| ff, 1.08 V, 0 C, bcs | 0.44 | 0.23 |
+
+The 4 fC top against the clamp, and the power-up, are given below from `signoff sim sweeps/crossings.toml csa_tb` and `csa_startup` with `--schematic`. The clamp is cut well before calibration ends (about 25 us), and the output 25 us after the ramp is at or below its rest at 1.08 V and 70 C.
+
+| Corner | 4 fC top (V) | Clamp at the top (pA) | Pole-zero ratio | Clamp cut (us) | Output within 3 mV (us) | Output at 25 us less final (mV) |
+|---|---|---|---|---|---|---|
+| tt | 0.696 | 1e-7 | 19.50 | 11.1 | 13.6 | -1.0 |
+| ss_cold | 0.619 | 6e-8 | 19.44 | 13.1 | 18.7 | 0.4 |
+| ff_hot | 0.814 | 2e-6 | 19.42 | 9.4 | 17.0 | -2.4 |
+| tt, 1.08 V, 70 C | 0.783 | 0.0023 | 19.48 | 10.0 | 39.1 | -9.7 |
+| ss, 1.08 V, 70 C | 0.764 | 0.0013 | 19.48 | 11.6 | 36.9 | -4.5 |
+| ff, 1.08 V, 70 C (ff_hot_low) | 0.801 | 0.0045 | 19.49 | 8.6 | 44.1 | -13.9 |
+| ss_cold_bcs | 0.674 | 2e-7 | 19.48 | 9.2 | 17.3 | 0.0 |
+| ff_hot_wcs | 0.752 | 5e-7 | 19.46 | 13.3 | 24.5 | 2.5 |
+| ff, 1.32 V, 0 C | not run | | | 10.2 | 39.6 | 24.4 |
+
+The power-up row allows 14.85, 28.6 and 20.35 us at tt, ss_cold and ff_hot, and the cell gives 13.6, 18.7 and 17.0 us. The csa bench at tt prints 36.57 mV/fC at 1 fC, 36.77 mV/fC at 4 fC, 39.7 uA and a reset time constant of 6.6 us, as before.
+
+The other rows that hold the CSA were run on the extracted core at the three corners of the sign-off. The noise bench gave an ENC of 95.6, 95.9 and 95.7 e- at tt, ss_cold and ff_hot (96.2 to 96.6 e- before) and a noise operating-point drift of 0.87 mV at tt. The loops bench gave a CSA phase margin of 89.1, 90.1 and 87.9 deg, unchanged. The linearity bench at tt, 1.08 V, 70 C (`signoff sim signoff/lunex.toml linearity --corner tt --at vdd=1.08 --at temp=70`) gave 74.5 mV/fC and an INL of 0.24 %.
+
+Under the 20 fC charge of the csa bench the output now rails at about 1.26 V instead of meeting the clamp, and after the reset it dips to 0.37 V against 0.50 V with the old clamp, 0.23 V below its rest (scratch runs of the csa deck at ff_hot_wcs, clamp cut without the floor). That charge is five times the top of the range, and no row covers it.
