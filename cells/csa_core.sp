@@ -62,10 +62,10 @@ XCr      ir       vss                     cap_cmim      w=5.7u  l=5.7u         ;
 
 * floor on the replica gate
 * At 1.08 V, vcm is still rising when the hold on ir ends. Without a floor the
-* amplifier drove vgr to vss, the channel of XMr pulled ir and vout_ref down
-* with it, and when vgr swung back the channel charge left ir above vout_ref,
-* which held the reset off for about 100 us. XMq keeps vgr within about a
-* threshold of vout_ref and carries about 2 nA in regulation.
+* amplifier drives vgr to vss, the channel of XMr pulls ir and vout_ref down
+* with it, and when vgr swings back the channel charge leaves ir above
+* vout_ref, which holds the reset off for about 100 us. XMq keeps vgr within
+* about a threshold of vout_ref and carries about 2 nA in regulation.
 XMq      vgr      vgr      vout_ref vout_ref sg13_lv_pmos w=1u  l=0.5u  ng=1   ; about 18 times the W/L of XMr
 
 * The amplifier has a low gain and a low output impedance, because ir is

@@ -45,11 +45,11 @@ XMxm     in       xd       lateb    vss   sg13_lv_nmos  w=0.3u  l=1u    ng=1   ;
 * At power-up the detector leakage leaves the input below vcm with the output
 * at vdd and the reset off. The clamp feeds the input once the output is within
 * a saturation voltage of vdd. When the start phase ends its source is cut from
-* the output and pulled to vss, because at 1.08 V and 70 C its onset lay within
-* reach of a 4 fC pulse, and no Mz copies the charge it takes.
+* the output and pulled to vss, because at 1.08 V and 70 C its onset lies within
+* reach of a 4 fC top, and no Mz copies the charge it takes.
 XMu      in       vbp      us       vdd   sg13_lv_pmos  w=4u    l=1u    ng=1   ; about 2 uA with the output at vdd
 XMue     us       lateb    out      vdd   sg13_lv_pmos  w=1u    l=0.5u  ng=1   ; clamp enable
-XMuz     us       lateb    vss      vss   sg13_lv_nmos  w=0.15u l=4u    ng=1   ; holds the cut source low, so the well leakage of us does not reach the input
+XMuz     us       lateb    vss      vss   sg13_lv_nmos  w=0.15u l=4u    ng=1   ; keeps the well leakage of us off the input, long since at 1 um the ss 1.08 V 70 C power-up stopped on its timestep
 
 * placement shut-off
 * The mirror output leaked up to 1 nA at ff_hot with its gate at vss. Once r2
