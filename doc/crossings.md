@@ -4,7 +4,7 @@ The block benches are run outside CI at the crossings that the supply, temperatu
 
 ## 1 Run
 
-Every figure below is from the schematic. The startup, shaper_tb, discriminator_tb, peak_detector_tb and leakage benches were run one at a time with `signoff sim`, as `make crossings` runs them, on the cells of commit 9c712c7, with the PTAT bias block and the current-mode peak detector. The startup, shaper_tb and discriminator_tb benches were run before the peak detector was changed, since none of them holds it. The csa_tb, csa_startup and recovery benches were run again on the cells of commit b0a4645, in which the high clamp of the CSA sits in its start leaf and is cut when the start phase ends, and the core has a floor on the replica gate (see the note on the CSA high clamp at 1.08 V and 70 C).
+Every figure below is from the schematic. The startup, shaper_tb, discriminator_tb and peak_detector_tb benches were run one at a time with `signoff sim`, as `make crossings` runs them, on the cells of commit 9c712c7, with the PTAT bias block and the current-mode peak detector. The startup, shaper_tb and discriminator_tb benches were run before the peak detector was changed, since none of them holds it. The csa_tb, csa_startup, recovery and leakage benches were run again on the cells of commit b0a4645, in which the high clamp of the CSA sits in its start leaf and is cut when the start phase ends, and the core has a floor on the replica gate (see the note on the CSA high clamp at 1.08 V and 70 C).
 
 ## 2 Results
 
@@ -49,13 +49,13 @@ At ff_hot_low the 4 fC top lay 70 mV above the ceiling of the high clamp (0.727 
 
 ## 5 Leakage
 
-`signoff sim sweeps/crossings.toml leakage --corner tt --at ileak=... --schematic` ran the front end with the detector leakage at 10 pA, 100 pA, 250 pA and 1 nA (schematic, tt, same cells as above).
+`signoff sim sweeps/crossings.toml leakage --corner tt --at ileak=... --schematic` ran the front end with the detector leakage at 10 pA, 100 pA, 250 pA and 1 nA (schematic, tt, on the cells of commit b0a4645).
 
 | Leakage | Pedestal at vsh (mV) | Gain at 1 fC (mV/fC) | Gain at 4 fC (mV/fC) | Undershoot after 4 fC (%) | CSA output (V) |
 |---|---|---|---|---|---|
 | 10 pA | -3.0 | **20.3** | **36.1** | 0.17 | **0.078** |
-| 100 pA | 2.1 | 72.4 | 73.3 | 0.16 | 0.550 |
-| 250 pA | 11.0 | 72.7 | 73.3 | 0.21 | 0.582 |
-| 1 nA | 55.4 | 73.1 | 73.6 | 0.72 | 0.627 |
+| 100 pA | 2.2 | 72.5 | 73.3 | 0.16 | 0.550 |
+| 250 pA | 10.9 | 72.7 | 73.3 | 0.21 | 0.581 |
+| 1 nA | 55.3 | 73.1 | 73.6 | 0.72 | 0.627 |
 
 At 10 pA the CSA output falls to the low rail and the channel does not work, because gate leakage of the input pair into the input is of the order of the detector leakage. At 1 nA the pedestal of 55 mV lies outside the trim range. Between 100 and 250 pA the pedestal stays inside the trim range, as the plan expects.
