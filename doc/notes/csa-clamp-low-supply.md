@@ -90,6 +90,15 @@ The 4 fC top against the clamp, and the power-up, are given below from `signoff 
 
 The power-up row allows 14.85, 28.6 and 20.35 us at tt, ss_cold and ff_hot, and the cell gives 13.6, 18.7 and 17.0 us. The csa bench at tt prints 36.57 mV/fC at 1 fC, 36.77 mV/fC at 4 fC, 39.7 uA and a reset time constant of 6.6 us, as before.
 
-The other rows that hold the CSA were run on the extracted core at the three corners of the sign-off. The noise bench gave an ENC of 95.6, 95.9 and 95.7 e- at tt, ss_cold and ff_hot (96.2 to 96.6 e- before) and a noise operating-point drift of 0.87 mV at tt. The loops bench gave a CSA phase margin of 89.1, 90.1 and 87.9 deg, unchanged. The linearity bench at tt, 1.08 V, 70 C (`signoff sim signoff/lunex.toml linearity --corner tt --at vdd=1.08 --at temp=70`) gave 74.5 mV/fC and an INL of 0.24 %.
+The other rows that hold the CSA were run on the extracted core at the three corners of the sign-off. The noise bench gave an ENC of 95.6, 95.9 and 95.7 e- at tt, ss_cold and ff_hot (96.2 to 96.6 e- before) and a noise operating-point drift of 0.87 mV at tt. The loops bench gave a CSA phase margin of 89.1, 90.1 and 87.9 deg, unchanged. The mismatch bench at tt (20 fixed-seed samples) gave a worst undershoot of 0.33 %, a worst recovery of 0.49 % and a worst INL of 0.15 %. The channel bench at ss_cold (`signoff sim signoff/lunex.toml channel --corner ss_cold`) passed every check, with calibration in 236.5 cycles and a baseline drift of 0.19 mV, where it had failed one check before (0.99 mV against 0.66 mV).
+
+The linearity bench at tt, 1.08 V, 70 C (`signoff sim signoff/lunex.toml linearity --corner tt --at vdd=1.08 --at temp=70`) was run on the cells before and after the change.
+
+| Cells | 0.25 fC | 1 fC | 4 fC | Gain | INL |
+|---|---|---|---|---|---|
+| before (commit cce9f64) | 5.5 mV | 56.2 mV | 261.6 mV | 66.3 mV/fC | 4.72 % |
+| after | 18.2 mV | 73.1 mV | 297.1 mV | 74.5 mV/fC | 0.24 % |
+
+The whole-channel bench with charges soon after calibration was not run, because it is not in this tree.
 
 Under the 20 fC charge of the csa bench the output now rails at about 1.26 V instead of meeting the clamp, and after the reset it dips to 0.37 V against 0.50 V with the old clamp, 0.23 V below its rest (scratch runs of the csa deck at ff_hot_wcs, clamp cut without the floor). That charge is five times the top of the range, and no row covers it.
