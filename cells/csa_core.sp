@@ -53,18 +53,20 @@ XMbd     vcn      vcn      vss      vss   sg13_lv_nmos  w=1u    l=4u    ng=1   ;
 XCf      in       out                     cap_cmim      w=4.03u l=4.03u        ; 25 fF, 40 mV/fC
 XMf      in       vgf      out      out   sg13_lv_pmos  w=2u    l=18u   ng=1   ; 36 um2 for 0.5 mV pair sigma, weak inversion to 1 nA
 
-* high clamp
-* At power-up the detector leakage leaves the input below vcm with the output
-* at vdd and the reset off. The clamp feeds the input once the output is
-* within a saturation voltage of vdd, and is off for every pulse.
-XMu      in       vbp      out      vdd   sg13_lv_pmos  w=4u    l=1u    ng=1   ; about 2 uA with the output at vdd
-
 * ------------------------------------------------------------------------------
 * replica bias of the reset gate
 * ------------------------------------------------------------------------------
 
 XMr      ir       vgr      vout_ref vout_ref sg13_lv_pmos w=2u  l=18u   ng=1   ; copy of XMf, well at its source like XMf
 XCr      ir       vss                     cap_cmim      w=5.7u  l=5.7u         ; 50 fF, below it the gate coupling of XMr closes a positive loop
+
+* floor on the replica gate
+* At 1.08 V, vcm is still rising when the hold on ir ends. Without a floor the
+* amplifier drives vgr to vss, the channel of XMr pulls ir and vout_ref down
+* with it, and when vgr swings back the channel charge leaves ir above
+* vout_ref, which holds the reset off for about 100 us. XMq keeps vgr within
+* about a threshold of vout_ref and carries about 2 nA in regulation.
+XMq      vgr      vgr      vout_ref vout_ref sg13_lv_pmos w=1u  l=0.5u  ng=1   ; about 18 times the W/L of XMr
 
 * The amplifier has a low gain and a low output impedance, because ir is
 * already an integrator at 100 pA and a second one at vgr would oscillate.

@@ -32,8 +32,8 @@ SIZES = {
     "Mbq": ("pmos", 4,      2,      1,  1),    # one vbp unit
     "Mbd": ("nmos", 1,      4,      1,  1),    # sets vcn
     "Mf":  ("pmos", 2,      18,     1,  1),    # feedback device
-    "Mu":  ("pmos", 4,      1,      1,  1),    # high clamp
     "Mr":  ("pmos", 2,      18,     1,  1),    # replica of Mf
+    "Mq":  ("pmos", 1,      0.5,    1,  1),    # floor on the replica gate
     "Mat": ("pmos", 16,     2,      4,  1),    # replica amplifier tail
     "Maa": ("pmos", 1,      0.5,    1,  1),    # replica amplifier input
     "Mab": ("pmos", 1,      0.5,    1,  1),    # copy of Maa
@@ -72,7 +72,6 @@ NETS = {
     "Mbq": ("vcn",    "vbpf",   "vdd",      "vdd"),
     "Mbd": ("vcn",    "vcn",    "vss",      "vss"),
     "Mf":  ("in",     "vgf",    "out",      "out"),
-    "Mu":  ("in",     "vbp",    "out",      "vdd"),
     "Mr":  ("ir",     "vgr",    "vout_ref", "vout_ref"),
     "Mat": ("atail",  "vbp",    "vdd",      "vdd"),
     "Maa": ("ad",     "ir",     "atail",    "atail"),
@@ -80,6 +79,7 @@ NETS = {
     "Mad": ("ad",     "ad",     "vss",      "vss"),
     "Mam": ("vgr",    "ad",     "vss",      "vss"),
     "Mal": ("vgr",    "vgr",    "vss",      "vss"),
+    "Mq":  ("vgr",    "vgr",    "vout_ref", "vout_ref"),
     "Mg1": ("vgr",    "vdd",    "vgm",      "vss"),
     "Mg2": ("vgm",    "vdd",    "vgf",      "vss"),
     "Mh1": ("vgr",    "vss",    "vgm",      "vdd"),
@@ -109,13 +109,13 @@ ROWS = [
     ["tap", "Mad", "Mam", "Mal", "tap", "Mg1", "tap", "Mg2", "tap", "Mbn", "Mbd", "tap",
      "Msl", "tap", "Msl", "tap", "Msr", "tap", "Msr", "tap",
      "Mcl", "tap", "Mcl", "tap", "Mcr", "tap", "Mcr", "tap"],
-    ["well vdd", "tap", "Mu", "tap", "Mh1", "tap", "Mh2", "tap", "Mat", "Mbp", "Mbq", "tap",
+    ["well vdd", "tap", "Mh1", "tap", "Mh2", "tap", "Mat", "Mbp", "Mbq", "tap",
      "Mpl", "Mpr", "tap", "Mml", "tap", "Mmr", "tap", "Mt", "tap", "Mt", "tap", "Mt", "tap"],
     ["well atail", "tap", "Maa", "Mab", "tap",
      "well tail", "tap", "dummy M1 tail", "M1", "M2", "M1", "M2", "tap",
      "M2", "M1", "M2", "M1", "dummy M1 tail", "tap",
      "well dl", "tap", "Mkl", "tap", "well dr", "tap", "Mkr", "tap"],
-    ["well vout_ref", "tap", "Mr", "tap",
+    ["well vout_ref", "tap", "Mr", "Mq", "tap",
      "well out", "tap", "dummy Mz out", "tap", "Mf", "tap"]
     + sum([["Mz", "tap"] for _ in range(20)], [])
     + ["dummy Mz out", "tap"],
