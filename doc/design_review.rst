@@ -162,12 +162,11 @@ R1 to R4 come from a second reading of the plan.
        pole-zero ratio falls to 12.3 and recovery misses; the 4 fC top sits
        above the ceiling that the high clamp sets.
      - medium
-     - A flat bias with a weak clamp mended it (ratio 19.45, recovery
-       0.02 %, 94 mV of ceiling margin) but slowed the CSA power-up at
-       ff_hot to 57.6 us, so it is not adopted; the csa bench prints the
-       ceiling. The case stays listed as pending.
-     - csa bench and recovery bench at ff, 70 C, 1.08 V in the crossing
-       record (schematic)
+     - The high clamp is cut after the start phase, so no pulse reaches
+       it (ratio 19.42 to 19.50). The flat bias, which slowed the CSA
+       power-up at ff_hot to 57.6 us, is not adopted.
+     - csa bench and recovery bench in the crossing record; recovery_low_hot
+       and undershoot_low_hot at every corner
    * - 22
      - A settle count long enough for ss_cold puts the channel bench's first
        reset and charges inside the search, and a drift window to the end of
@@ -306,6 +305,12 @@ R1 to R4 come from a second reading of the plan.
      - Nulling resistor 10 to 41 kohm, zero in the left half-plane. Miller
        capacitor 0.49 to 0.94 pF.
      - loops bench, pm_vcmb_deg at every corner; kick deck
+   * - 37
+     - At 1.08 V and 70 C the high clamp took part of a 4 fC pulse (4.99 %
+       undershoot), and the replica loop ran away after power-up.
+     - high
+     - Clamp cut after the start phase, floor XMq on vgr.
+     - recovery_low_hot, undershoot_low_hot, early rows; csa_startup bench
    * - R1
      - A weak peak reset leaves a large peak on Ch, and rising charges hide
        it.
