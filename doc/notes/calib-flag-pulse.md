@@ -21,6 +21,6 @@ The channel bench was run with `signoff sim signoff/lunex.toml channel --corner 
 
 The calibration logic was also run alone in Icarus around a comparator model with a 2.09 mV LSB and an 8 ns delay, over 401 offsets from -42 to +42 mV and two restarts from bias_ok, each followed by one charge (test of the channel flag). Before the fix it gave a flag with no charge in 362 of the 403 calibrations, the other 41 ending at code 0 with comp low, where the offset lies beyond the reach of the DAC. After it there was none, every charge gave one flag, every code was the expected one, and each calibration took 145 cycles from enable as the bench counts them, the same count as before.
 
-The one failed check at ss_cold is the known undershoot of the 1 fC charge at 55.5 us (0.99 mV), described in the note on the ss_cold tail. The channel bench was not run at ss_cold and ff_hot before the fix.
+In that run the one failed check at ss_cold was the undershoot of the 1 fC charge at 55.5 us (0.99 mV), described in the note on the ss_cold tail, which the cut clamp of the CSA later removed. The channel bench was not run at ss_cold and ff_hot before the fix.
 
 The benches that calibrate without the whole channel were run at tt after the fix. The trim bench (`--samples 2`, schematic) gave a trimmed error of 0.148 and 0.926 mV in its two fixed-seed samples, as before. The slowramp bench (schematic) gave 163.5 cycles and a trimmed error of 1.19 mV, as before.

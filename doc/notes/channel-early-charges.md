@@ -13,6 +13,14 @@ The rows of the bench hold at 1.08 V and 70 C at each process corner. The table 
 | ff_hot | 1.08 V, 70 C | 19.55 us | 18.66, 38.33, 78.47, 158.78, 236.03, 309.37 mV | 77.91 | 0.84 |
 | tt | 1.2 V, 27 C | 22.15 us | 17.82, 36.08, 72.97, 146.95, 221.19, 295.29 mV | 74.03 | 0.08 |
 
-Bold marks a figure that misses its limit. At tt the steps up to 1 fC follow about 69 mV/fC, and from 2 fC upwards they fall short, by 16 % at 4 fC. The high clamp of the CSA sits lowest at 1.08 V and 70 C, and it takes part of the larger charges there, as it does in the recovery bench at the same supply and temperature. The CSA output was not saved in this bench. The front end is not changed in this work, so both rows stay unmet at that corner. At ff_hot both are met, with the INL at 0.84 % near its limit.
+Bold marks a figure that misses its limit. At tt the steps up to 1 fC follow about 69 mV/fC, and from 2 fC upwards they fall short, by 16 % at 4 fC. The high clamp of the CSA sits lowest at 1.08 V and 70 C, and it takes part of the larger charges there, as it does in the recovery bench at the same supply and temperature. The CSA output was not saved in this bench. These runs were made with the clamp in the drawn core as it then was.
+
+With the high clamp cut after the start phase and the floor XMq on the replica gate (see the note on the CSA high clamp at 1.08 V and 70 C) and the recompensated vcmb buffer, the same bench gives the figures below (`signoff sim signoff/lunex.toml early --corner tt,ss_cold,ff_hot`, 1.08 V and 70 C, extracted core). Both rows are met at every corner.
+
+| Corner | cal_done | Held at 0.25, 0.5, 1, 2, 3, 4 fC | gain_mv_fc | inl_pct |
+|---|---|---|---|---|
+| tt | 20.75 us | 17.64, 35.83, 72.90, 147.46, 222.02, 296.12 mV | 74.35 | 0.09 |
+| ss_cold | 22.85 us | 16.28, 32.93, 66.68, 134.74, 202.77, 270.67 mV | 67.90 | 0.10 |
+| ff_hot | 19.55 us | 18.87, 38.80, 79.54, 161.81, 243.44, 324.99 mV | 81.74 | 0.10 |
 
 One run at tt took 400 s of user CPU time at 1.08 V and 70 C and 425 s at 1.2 V and 27 C, measured with the shell's `time` around `signoff sim` on the shared 8-core machine.
