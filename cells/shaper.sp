@@ -26,7 +26,7 @@ XMp6     pole     vbp      vdd      vdd  sg13_lv_pmos  w=48u   l=2u   ng=12  ; t
 
 * compensation
 XRpz     po1      pzero    vss           rppd          w=0.5u  l=14u    b=0  ; 7 kohm, about 1/gm of XMp5
-XCpc     pzero    pole               cap_cmim       w=24.5u l=24.5u        ; 0.9 pF Miller, 0.6 pF left 39 deg at ff_hot
+XCpc     pzero    pole               cap_cmim       w=24.5u l=24.5u        ; 0.9 pF Miller, 62 deg at ff_hot
 
 * ==============================================================================
 * MFB filter

@@ -4,7 +4,7 @@ LUNEX is a one-channel energy-resolving readout for a pixellated photon-counting
 
 ## 1 Block diagram
 
-The channel is built from the blocks below. Each analog block is one hand-written SPICE subcircuit under `cells/`, and the calibration logic is `rtl/lunex_calib.sv`, run in ngspice through d_cosim. The CSA is split into two leaves, the drawn core `csa_core` (amplifier, Cf, Mf, the replica, the twenty Mz and Cz) and the schematic leaf `csa_start` (bias filters and start phase), which `cells/csa.sp` instantiates.
+The channel is built from the blocks below. Each analog block is one hand-written SPICE subcircuit under `cells/`, and the calibration logic is `rtl/lunex_calib.sv`, run in ngspice through d_cosim. The CSA is split into two leaves, the drawn core `csa_core` (amplifier, Cf, Mf, the replica, the twenty Mz and Cz) and the schematic leaf `csa_start` (bias filters, start phase and the high clamp, which feeds the input at power-up and is cut when the start phase ends), which `cells/csa.sp` instantiates.
 
 ```
  in --[csa: folded cascode, Cf || Mf, replica Mr]--[Mz x20 || Cz x20]--[shaper: pole + MFB filter]--+-- vsh
@@ -57,7 +57,7 @@ The peak detector is the classical configuration in its current-mode form. A one
 
 ## 3 CSA core layout
 
-The CSA core is drawn by `layout/csa.py`, a klayout.db script that places the kit's PCells one at a time and wires them with explicit paths. `make layout` writes `build/layout/csa_core.gds`, which is never committed. The input pair is interdigitated with dummies at both ends, Mf and the twenty Mz share one vgf gate line and one n-well at out with dummies, Mr sits in the same row with a cut gate and its own n-well at vout_ref, and Cf and the twenty Cz are unit capacitors in one array with Cf at its centre and a ring of dummy units. Figure 2 (`doc/csa_layout.png`, drawn by `layout/plot.py`) shows the layout.
+The CSA core is drawn by `layout/csa.py`, a klayout.db script that places the kit's PCells one at a time and wires them with explicit paths. `make layout` writes `build/layout/csa_core.gds`, which is never committed. The input pair is interdigitated with dummies at both ends, Mf and the twenty Mz share one vgf gate line and one n-well at out with dummies, Mr sits in the same row with a cut gate and its own n-well at vout_ref, with the floor device Mq on its gate beside it in that well, and Cf and the twenty Cz are unit capacitors in one array with Cf at its centre and a ring of dummy units. Figure 2 (`doc/csa_layout.png`, drawn by `layout/plot.py`) shows the layout.
 
 `signoff run signoff/csa.toml` checks the drawn core alone. In the CI run of section 6 it ended SIGNOFF PASS. It passed DRC (kit KLayout deck), LVS and extraction (capacitance only), caught its planted layout fault, and met the recovery row on the extracted core:
 
