@@ -31,29 +31,39 @@ The table below gives each row of the specification and of the project at the th
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench, netlist |
 |---|---|---|---|---|---|
-| gain | 63.75 to 86.25 mV/fC | 74.0 | 67.1 | 82.1 | linearity, extracted CSA |
-| inl | at most 1 % | 0.21 % | 0.43 % | 0.35 % | linearity, extracted CSA |
-| enc | at most 120 e- | 96.2 e- | 96.6 e- | 96.4 e- | noise, extracted CSA |
+| gain | 63.75 to 86.25 mV/fC | 74.6 | 67.7 | 82.7 | linearity, extracted CSA |
+| inl | at most 1 % | 0.18 % | 0.37 % | 0.33 % | linearity, extracted CSA |
+| enc | at most 120 e- | 89.9 e- | 91.4 e- | 88.9 e- | noise, extracted CSA |
 | peaking time (printed) | 0.5 us | 571 ns | 684 ns | 473 ns | noise, extracted CSA |
-| recovery | at most 1 % at 3 us | 0.38 % | 0.17 % | 0.32 % | recovery, extracted CSA |
-| undershoot | at most 1 % | 0.17 % | 0.30 % | 0.09 % | recovery, extracted CSA |
+| recovery | at most 1 % at 3 us | 0.27 % | 0.07 % | 0.26 % | recovery, extracted CSA |
+| undershoot | at most 1 % | 0.20 % | 0.30 % | 0.11 % | recovery, extracted CSA |
 | threshold | at most 3 mV after trim | 1.39 mV, worst of 20 fixed-seed samples at tt (untrimmed 0.09 to 14.7 mV, no end code) | | | trim, schematic |
-| calibration | at most 300 cycles | 212.5 | 237.5 | 190.5 | channel, extracted CSA |
+| calibration | at most 300 cycles | 211.5 | 236.5 | 190.5 | channel, extracted CSA |
 | power | at most 0.4 mW at tt | 0.242 mW | | | channel, extracted CSA |
-| function_typical, function | 0 failed checks | 0 | **1** | 0 | channel, extracted CSA |
+| function_typical, function | 0 failed checks | 0 | 0 | 0 | channel, extracted CSA |
 | startup | at most 5 us | 2.8 us | 3.5 us | 3.5 us | startup, schematic |
-| stability (csa, pole, filter, buffer) | at least 45 deg | 89.1, 67.4, 67.6, 89.9 | 90.1, 70.3, 66.1, 90.9 | 87.8, 62.9, 71.0, 88.4 | loops, extracted CSA |
+| stability (csa, pole, filter, buffer) | at least 45 deg | 89.3, 66.2, 64.0, 89.9 | 90.2, 69.4, 63.2, 90.9 | 88.2, 61.6, 69.8, 88.4 | loops, extracted CSA |
 | stability (peak) | at least 45 deg | 63.6 | 67.8 | 68.8 | loops, schematic |
+| stability (vcmb) | at least 45 deg | 87.1 | 93.0 | 79.2 | loops, extracted CSA |
 | model, logic bench, reset test, slack, routing | | not built | | | |
-| baseline_drift (project) | at most 0.5 mV | 0.24 mV | 0.17 mV | 0.34 mV | channel, extracted CSA |
-| noise and recovery operating points (project) | at most 3 mV | 0.87 mV | 0.018 mV | 0.0004 mV | noise, recovery, extracted CSA |
+| baseline_drift (project) | at most 0.5 mV | 0.25 mV | 0.19 mV | 0.36 mV | channel, extracted CSA |
+| noise and recovery operating points (project) | at most 3 mV | 0.87 mV | 0.019 mV | 0.0005 mV | noise, recovery, extracted CSA |
 | peak_error, peak_rest, peak_droop (project) | at most 3, 1 and 0.3 mV | 1.72, 0.38, 0.18 mV | 2.57, 0.68, 0.21 mV | 1.71, 0.07, 0.14 mV | peak, schematic |
 | slow_ramp_calibration, slow_ramp_threshold (project) | at most 300 cycles, 3 mV | 163.5, 1.19 mV | 163.5, 0.47 mV | 163.5, 1.28 mV | slowramp, schematic |
-| mismatch undershoot, recovery, INL (project) | at most 1 % each, 20 samples at tt | worst 0.24 %, 0.63 %, 0.14 % | | | mismatch, extracted CSA |
+| mismatch undershoot, recovery, INL (project) | at most 1 % each, 20 samples at tt | worst 0.33 %, 0.49 %, 0.16 % | | | mismatch, extracted CSA |
 
-Bold marks a figure that misses its limit. The one miss is the function row at ss_cold. There the 1 fC charge that follows the 4 fC charge by 5 us sees vsh fall 0.99 mV below its level before the pulse, against 1 % of its 66 mV peak, because the slow undershoot of the 4 fC pulse (about 1 mV, 0.35 % of its peak) is still decaying (see the note on the ss_cold tail). The stretch ENC of 80 e- is missed at every corner, and the stretch INL of 0.5 % is met at every corner. The noise bench prints the share of each main source in electrons at tt: leakage 19, Mf 26, Rf1 34, CSA pair 37, filter resistors 30, bias block (vcm and vcmb) 46. The bias share is over its budget of 20 e-, because the vcmb buffer's noise reaches vsh inside the shaper band.
+The rows below hold the end of the supply and temperature ranges, 1.08 V and 70 C, at each process corner with the passives of that corner. There the PTAT vout_ref lifts the CSA output and the CSA settles slowest after power-up. The early bench runs the whole channel with its logic as the channel bench does, and puts 0.25, 0.5, 1, 2, 3 and 4 fC every 8 us from 28 us, 3.5 to 8.5 us after calibration ends.
 
-The peak detector is the classical configuration in its current-mode form. A one-stage PMOS-input amplifier sends its output current, on top of a standing current, into a small NMOS diode, whose copy sinks it from a small PMOS diode node fed with a slightly larger standing current. The tracker mirrors that node onto Ch = 2 pF, so the loop is one integrator whose crossover does not follow the tracking current, and the excess current turns the tracker off after the peak. peak_reset clears Ch to vss with the tracker gate held at vdd, and the loop charges Ch to the vsh rest after the release. The note on the current-mode peak detector gives its hand calculations, and the notes on the latch cell record the four reworks of the cell that it replaces. The channel bench held 17.8, 73.1, 147.3, 295.9 and 72.1 mV for 0.25, 1, 2, 4 and 1 fC at tt. Figure 1 (`doc/channel_tt.png`, drawn by `measure/plot_channel.py` from a channel bench at tt) shows vsh, held, flag and cal_done.
+| Row (project), at 1.08 V and 70 C | Limit | tt | ss | ff | Bench, netlist |
+|---|---|---|---|---|---|
+| recovery_low_hot, undershoot_low_hot | at most 1 % each | 0.04 %, 0.08 % | 0.03 %, 0.08 % | 0.23 %, 0.15 % | recovery, extracted CSA |
+| early_gain, early_inl | 63.75 to 86.25 mV/fC, at most 1 % | 74.4, 0.09 % | 67.9, 0.10 % | 81.7, 0.10 % | early, extracted CSA |
+
+Every row above is met. The stretch ENC of 80 e- is missed at every corner, and the stretch INL of 0.5 % is met at every corner. The noise bench prints the share of each main source in electrons at tt: leakage 19, Mf 26, Rf1 34, CSA pair 37, filter resistors 30, bias block (vcm and vcmb) 32. The bias share is over its budget of 20 e-, because the vcmb buffer's noise reaches vsh inside the shaper band. The planted fault of the shaper pole stage (a 0.6 pF Miller capacitor) is no longer caught, because it leaves 52.8 deg at ff_hot now that the vcmb buffer, which drives the pole stage's + input, no longer peaks near its crossover. It is listed in `signoff/pending`, and a planted fault of the vcmb buffer's nulling resistor guards the new stability row.
+
+The high clamp of the CSA feeds the input at power-up, while the output sits near vdd and the reset is still off. It is cut when the start phase ends, 8.6 to 13.3 us after the ramp and before calibration ends, because at 1.08 V and 70 C its subthreshold current at the top of a 4 fC pulse put a charge on the input that no Mz copies. A floor device on the replica gate keeps the replica loop from running away at 1.08 V, where vcm is still rising when the hold on the replica node ends. The note on the CSA high clamp at 1.08 V and 70 C gives the attempts and the runs. A charge that drives the CSA output to vdd is therefore no longer clamped after the start phase. After a 20 fC charge the output dipped 0.23 V below its rest before it recovered (scratch run at ff, 1.32 V, 70 C, schematic, before the floor device was added), and no row covers such an overload.
+
+The peak detector is the classical configuration in its current-mode form. A one-stage PMOS-input amplifier sends its output current, on top of a standing current, into a small NMOS diode, whose copy sinks it from a small PMOS diode node fed with a slightly larger standing current. The tracker mirrors that node onto Ch = 2 pF, so the loop is one integrator whose crossover does not follow the tracking current, and the excess current turns the tracker off after the peak. peak_reset clears Ch to vss with the tracker gate held at vdd, and the loop charges Ch to the vsh rest after the release. The note on the current-mode peak detector gives its hand calculations, and the notes on the latch cell record the four reworks of the cell that it replaces. The channel bench held 17.9, 73.6, 148.4, 297.9 and 72.6 mV for 0.25, 1, 2, 4 and 1 fC at tt. Figure 1 (`doc/channel_tt.png`, drawn by `measure/plot_channel.py` from a channel bench at tt) shows vsh, held, flag and cal_done.
 
 ## 3 CSA core layout
 
@@ -63,9 +73,9 @@ The CSA core is drawn by `layout/csa.py`, a klayout.db script that places the ki
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| recovery (extracted core) | at most 1 % | 0.37 % | 0.17 % | 0.32 % |
-| undershoot, printed beside it (extracted core) | at most 1 % in the models configuration | 0.17 % | 0.30 % | 0.09 % |
-| 4 fC peak at vsh (extracted core) | | 297.2 mV | 270.7 mV | 328.0 mV |
+| recovery (extracted core) | at most 1 % | 0.27 % | 0.06 % | 0.26 % |
+| undershoot, printed beside it (extracted core) | at most 1 % in the models configuration | 0.20 % | 0.29 % | 0.11 % |
+| 4 fC peak at vsh (extracted core) | | 299.5 mV | 272.6 mV | 330.3 mV |
 
 The models configuration `signoff/lunex.toml` carries the same layout key on csa_core, so every row of section 2 whose bench holds the CSA runs on the extracted core. The latch peak detector had kept it on the schematic, because held still moved after its release and the channel's empty-reset check missed by 0.19 mV.
 
