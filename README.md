@@ -107,8 +107,8 @@ The table below gives the user CPU time of one run of each long bench at tt with
 | linearity | 740 s | 162 s |
 | trim, a sample | 200 s | 92 s |
 
-The other benches were not timed again. In the CI run of the previous landing noise and recovery took under 1.5 minutes, the loops bench 2.5 to 4 minutes, the slow-ramp bench 2.5 to 3 minutes a corner, mismatch 38 s a sample and startup 4 s. `make test` runs the sign-off of each configuration with one job per core.
+The other benches were not timed again. The early bench took 400 to 510 s of user CPU time a run in single-bench `signoff sim` runs at 1.08 V and 70 C. `make test` runs the sign-off of each configuration with one job per core.
 
-The last `.ci/run`, on a clean clone of commit 550543d with an empty HOME on 8 cores, exited 0 after 19.1 minutes of wall time and 107 CPU minutes. pytest passed 47 tests, `signoff run signoff/csa.toml` ended SIGNOFF PASS, and `signoff run signoff/lunex.toml` ended SIGNOFF OPEN (spec 26 of 33 items in 13.8 minutes, the planted circuit fault caught in 3.7 minutes) with every open item in `signoff/pending`. An earlier clean-clone run of commit 68113ad, with other simulations beside it, took 27.1 minutes.
+The last `.ci/run`, on a clean clone of commit e88f4ec with an empty HOME on 8 cores, exited 0 after 29.0 minutes of wall time and 153 CPU minutes, with a `make channel` run on another clone beside it for its first 12 minutes. pytest passed 87 tests, `signoff run signoff/csa.toml` ended SIGNOFF PASS, and `signoff run signoff/lunex.toml` ended SIGNOFF OPEN (spec 32 of 38 items in 23.1 minutes, the planted vcmb fault caught and the shaper fault missed in 4.8 minutes) with every open item in `signoff/pending`. The figures of section 2 are those of this run. An earlier clean-clone run of commit 40802dc printed the same figures, and `make channel` on a fresh clone of e88f4ec with an empty HOME exited 0 with no failed check at tt.
 
 `make crossings` runs the block benches at the crossing corners and the leakage run outside CI; its record is `doc/crossings.md`.
