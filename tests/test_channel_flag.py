@@ -9,9 +9,10 @@ import sys
 import numpy as np
 import pytest
 
+from cases import make_raw_cases
 from measure import channel, rawfile
 
-CASE = pathlib.Path(__file__).parent / "cases" / "channel_flag.raw"
+CASE = make_raw_cases.written() / "channel_flag.raw"
 LOGIC_BENCH = pathlib.Path(__file__).parent / "cases" / "calib_flag_tb.sv"
 ROOT = pathlib.Path(__file__).parent.parent
 VDD = 1.2

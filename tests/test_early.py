@@ -9,9 +9,10 @@ import sys
 import numpy as np
 import pytest
 
+from cases import make_raw_cases
 from measure import early, rawfile
 
-CASE = pathlib.Path(__file__).parent / "cases" / "early_gain_75.raw"
+CASE = make_raw_cases.written() / "early_gain_75.raw"
 ROOT = pathlib.Path(__file__).parent.parent
 
 # The case holds steps of 75 mV/fC on a rest that moves from charge to charge,

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_raw_cases.py  committed raw cases against their generator
+# test_raw_cases.py  synthetic raw cases from their generator
 # ------------------------------------------------------------------------------
 import pathlib
 import subprocess
@@ -10,7 +10,6 @@ import pytest
 from measure import rawfile
 
 ROOT = pathlib.Path(__file__).parent.parent
-CASES = ROOT / "tests" / "cases"
 GENERATOR = "tests/cases/make_raw_cases.py"
 NAMES = ["channel_flag.raw", "early_gain_75.raw"]
 
@@ -23,13 +22,14 @@ def generated(tmp_path_factory):
 
 
 @pytest.mark.parametrize("name", NAMES)
-def test_committed_case_is_the_generated_one(generated, name):
-    assert (generated / name).read_bytes() == (CASES / name).read_bytes()
-
-
-@pytest.mark.parametrize("name", NAMES)
-def test_title_names_the_generator(name):
-    title = (CASES / name).read_text().split("\n")[0]
+def test_generator_writes_a_readable_case(generated, name):
+    title = (generated / name).read_text().split("\n")[0]
     assert title.startswith("Title: synthetic ")
     assert title.endswith(f"written by {GENERATOR}")
-    assert "time" in rawfile.read(CASES / name)
+    assert len(rawfile.read(generated / name)["time"]) > 10
+
+
+def test_generator_is_repeatable(generated, tmp_path):
+    subprocess.run([sys.executable, GENERATOR, str(tmp_path)], cwd=ROOT, check=True)
+    for name in NAMES:
+        assert (tmp_path / name).read_bytes() == (generated / name).read_bytes()

@@ -1,8 +1,11 @@
 # ------------------------------------------------------------------------------
 # make_raw_cases.py  synthetic channel and early raw files for the tests
 # ------------------------------------------------------------------------------
+import atexit
 import pathlib
+import shutil
 import sys
+import tempfile
 
 import numpy as np
 
@@ -97,12 +100,28 @@ def early_case():
             "v(held)": wave(time, held)}
 
 
-def main():
-    folder = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else pathlib.Path(__file__).parent
+def write(folder):
     rawfile.write(folder / "channel_flag.raw", channel_case(),
                   f"synthetic channel run, one flag for each charge above threshold, written by {GENERATOR}")
     rawfile.write(folder / "early_gain_75.raw", early_case(),
                   f"synthetic early run, 75 mV/fC with 2 mV more at 2 fC, written by {GENERATOR}")
+
+
+# The cases are written afresh for each test session, never committed.
+_folder = None
+
+
+def written():
+    global _folder
+    if _folder is None:
+        _folder = pathlib.Path(tempfile.mkdtemp(prefix="lunex-raw-cases-"))
+        atexit.register(shutil.rmtree, _folder, True)
+        write(_folder)
+    return _folder
+
+
+def main():
+    write(pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else pathlib.Path.cwd())
 
 
 if __name__ == "__main__":
