@@ -109,6 +109,6 @@ The table below gives the user CPU time of one run of each long bench at tt with
 
 The other benches were not timed again. The early bench took 400 to 510 s of user CPU time a run in single-bench `signoff sim` runs at 1.08 V and 70 C. `make test` runs the sign-off of each configuration with one job per core.
 
-The last `.ci/run`, on a clean clone of commit e88f4ec with an empty HOME on 8 cores, exited 0 after 29.0 minutes of wall time and 153 CPU minutes, with a `make channel` run on another clone beside it for its first 12 minutes. pytest passed 87 tests, `signoff run signoff/csa.toml` ended SIGNOFF PASS, and `signoff run signoff/lunex.toml` ended SIGNOFF OPEN (spec 32 of 38 items in 23.1 minutes, the planted vcmb fault caught and the shaper fault missed in 4.8 minutes) with every open item in `signoff/pending`. The figures of section 2 are those of this run. An earlier clean-clone run of commit 40802dc printed the same figures, and `make channel` on a fresh clone of e88f4ec with an empty HOME exited 0 with no failed check at tt.
+The last `.ci/run`, on a clean clone of commit ac88186 with an empty HOME on 8 cores, exited 0 after 28.6 minutes of wall time and 155 CPU minutes. pytest passed 86 tests, `signoff run signoff/csa.toml` ended SIGNOFF PASS, and `signoff run signoff/lunex.toml` ended SIGNOFF OPEN (spec 32 of 38 items in 22.7 minutes, the planted vcmb fault caught and the shaper fault missed in 4.7 minutes) with every open item in `signoff/pending`. The figures of section 2 are those of this run, and the clean-clone runs of commits 40802dc and e88f4ec printed the same figures. `make channel` on a fresh clone of e88f4ec with an empty HOME exited 0 with no failed check at tt.
 
 `make crossings` runs the block benches at the crossing corners and the leakage run outside CI; its record is `doc/crossings.md`.
