@@ -70,7 +70,7 @@ CROSSINGS := ss_cold,ss_cold_bcs,ff_hot_low,ff_hot_wcs
 crossings: rtl venv layout
 	mkdir -p build
 	status=0; \
-	for bench in startup csa_tb csa_startup shaper_tb discriminator_tb peak_detector_tb recovery; do \
+	for bench in startup csa_tb csa_startup shaper_tb discriminator_tb peak_detector_tb recovery vcmb_kick; do \
 	  signoff sim sweeps/crossings.toml $$bench --corner $(CROSSINGS) --schematic -j 2 || status=1; \
 	done; \
 	signoff sim sweeps/crossings.toml leakage --corner tt --schematic --at ileak=10p,100p,250p,1n -j 2 || status=1; \

@@ -43,7 +43,9 @@ Cwvsh   vsh      0        20f
 * ring of vcmb
 * The first two extremes after the start of the kick are the zero crossings
 * of the slope. The ratio of the second swing to the first gives the damping,
-* and the damping the phase margin of a second-order loop.
+* and the damping the phase margin of a second-order loop. With one undershoot
+* and no further extreme, as the compensated buffer gives, that reading does
+* not apply, and the swing and the levels at 100 and 300 ns are read instead.
 .control
 optran 1 1 1 10n 60u 0
 save v(vcmb)

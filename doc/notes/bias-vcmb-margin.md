@@ -104,3 +104,5 @@ Before the fix the noise bench gave 96.23 e- at tt with a bias share of 46.25 e-
 The planted fault of the shaper pole stage (its Miller capacitor at 0.6 pF in place of 0.9 pF) is no longer caught by the stability_pole row. In the clean-clone CI run of the merged cells it left 57.7, 61.6 and 52.8 deg at tt, ss_cold and ff_hot, where the nominal stage reads 66.2, 69.4 and 61.6 deg. The same patch with the former vcmb buffer gave 47.5 deg at tt and 37.2 deg at ff_hot (`signoff sim signoff/lunex.toml loops --corner ff_hot,tt` on a scratch copy). The pole stage's + input sits on vcmb, and the peaking output impedance of the former buffer near 9 MHz took phase from the pole loop once its crossover moved up, so the fault was caught through the buffer's own fault. The case stays in the configuration and is listed in the pending list as a miss.
 
 The nulling resistor drawn at a quarter of its length (about 10 kohm, the value of the former buffer with the new Miller capacitor) gives 36.6 deg at ff_hot and 47.2 deg at its best corner (`signoff sim signoff/lunex.toml loops --corner tt,ss_cold,ff_hot` on a scratch copy). It is a planted fault of the stability_vcmb row.
+
+The kick deck is the vcmb_kick bench of the crossings configuration, run by `make crossings`. On the schematic at tt (`signoff sim sweeps/crossings.toml vcmb_kick --corner tt --schematic`) it gives a first swing of 16.9 mV, one undershoot of -4.8 mV, -0.23 mV at 100 ns and -0.002 mV at 300 ns.
